@@ -1,0 +1,24 @@
+wakeup  enable to settled output, unity-gain buffer
+* ============================================================================
+* wakeup.sp  wake-up of the unity-gain buffer at VDD/2
+* ============================================================================
+.include ../spice/sibrail.spice
+.include fixture.spice
+
+* ---------------------------------------------------------------- stimulus
+* The DC value is EN high, so the operating point is the enabled state that
+* the transient must reach. The transient starts from its PWL value, low.
+ven  ens 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
+ren  ens en 1k
+vin  ins 0 {vdd/2}
+rin  ins inp 1k
+vfb  out inn 0
+
+.control
+set num_threads=1
+op
+write wakeup_op.raw v(out) i(vdd)
+tran 5n 31u
+write wakeup_tran.raw v(out) v(en) i(vdd)
+.endc
+.end

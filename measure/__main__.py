@@ -1,0 +1,73 @@
+# ============================================================================
+# __main__.py  command line, one figure per line
+# ============================================================================
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from . import benches
+from .errors import MeasureError
+
+
+class _Parser(argparse.ArgumentParser):
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def _parser():
+    parser = _Parser(prog="measure", description="Print the figures of a testbench run.")
+    commands = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    for bench in ("ac", "offset", "wakeup"):
+        commands.add_parser(bench).add_argument("rundir")
+
+    supply = commands.add_parser("supply")
+    supply.add_argument("rundir")
+    supply.add_argument("--on", nargs=2, type=float, required=True, metavar=("T1", "T2"))
+    supply.add_argument("--off", nargs=2, type=float, required=True, metavar=("T3", "T4"))
+
+    buffer = commands.add_parser("buffer")
+    buffer.add_argument("rundir")
+    buffer.add_argument("--from", dest="start", type=float, default=0.0, metavar="T")
+    return parser
+
+
+def _figures(args):
+    if args.bench == "supply":
+        return benches.supply(args.rundir, args.on, args.off)
+    if args.bench == "buffer":
+        return benches.buffer(args.rundir, args.start)
+    return getattr(benches, args.bench)(args.rundir)
+
+
+def _line(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    text = np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="0")
+    return f"{name} = {text}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        # NaN and infinity are caught by the checks, so numpy need not warn
+        with np.errstate(all="ignore"):
+            lines = [_line(name, value) for name, value in _figures(args)]
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"measure {args.bench}: internal error, {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+# ============================================================================
+# errors.py  measurement failure
+# ============================================================================
+
+
+class MeasureError(Exception):
+    """A figure that could not be computed, with the file and the cause."""

@@ -1,0 +1,111 @@
+* ============================================================================
+* sibrail_bias.spice  cascode bias generator with enable
+* ============================================================================
+* Node names
+*   ENB, ENA     enable complement and buffered enable
+*   NF, NCF      drains of the cascoded VBN and VBNC feeds
+*   PCA          VBPC stack, between the PMOS diode and the resistor
+*   NCG          VBNC stack, gate of the bottom mirror replica
+*   CMP          wake-up comparator output
+*   CMP1..CMP3   inverter chain from CMP to ENI
+
+.subckt sibrail_bias IBIAS EN VBN VBNC VBP VBPC ENI VDD VSS
+
+* ---------------------------------------------------------------- enable
+* Minimum size, the enable nets drive only switch gates
+xien_n   ENB   EN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Twice the NMOS width for a threshold near mid-supply
+xien_p   ENB   EN    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Same as the first inverter
+xiena_n  ENA   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Same as the first inverter
+xiena_p  ENA   ENB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ---------------------------------------------------------------- IBIAS input
+* 2 uA at 1 uA/um. L=8 keeps channel-length modulation low in the 1:5
+* mirror, whose drain follows VDD.
+xnin     IBIAS IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Five copies of the input diode, 10 uA into the VBP diode
+xnm1     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnm2     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnm3     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnm4     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xnm5     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ---------------------------------------------------------------- VBP and VBN
+* Unit density and length (8 uA per W=30 L=9) at 10 uA
+xpd      VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=37.5  l=9    ad=10.88 as=10.88 pd=75.58 ps=75.58
+* Copy of the VBP diode, 10 uA into the VBN diode
+xpm      NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=37.5  l=9    ad=10.88 as=10.88 pd=75.58 ps=75.58
+* Fold cascode density (W=40 for 36 uA). The cascode holds the copy at the
+* fold top drop, which avoids a 6 % rise of the VBN current from 3 V to 5.5 V.
+xpmc     VBN   VBPC  NF    VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11    l=1    ad=3.19  as=3.19  pd=22.58 ps=22.58
+* Unit density and length (8 uA per W=4 L=2) at 10 uA
+xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=5     l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* ---------------------------------------------------------------- VBPC
+* VBPC sits one unit-density VSG plus 0.38 V below VDD, so the fold
+* cascodes hold VDD - TOP near 0.45 V. The VSG difference between the unit
+* and the cascode grows when hot, as the top source vdsat does.
+* 3 uA at unit density and length
+xpcd     PCA   PCA   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.26  as=3.26  pd=23.08 ps=23.08
+* 126 kOhm, 0.38 V at 3 uA
+xrpc     PCA   VBPC  VSS        sky130_fd_pr__res_high_po     w=0.35  l=125.6
+* 1.5 copies of the IBIAS diode, 3 uA. VBN waits for VBPC through its
+* cascode, so this sink hangs on IBIAS and not on VBN.
+xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* ---------------------------------------------------------------- VBNC
+* 3 uA at unit density and length
+xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.26  as=3.26  pd=23.08 ps=23.08
+* Fold cascode density, as in the VBN feed
+xncc     VBNC  VBPC  NCF   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=3.3   l=1    ad=0.96  as=0.96  pd=7.18  ps=7.18
+* VBNC sits 0.57 V above the gate of a bottom mirror replica, so BOT
+* follows the mirror gate voltage over process and temperature.
+* 190 kOhm, 0.57 V at 3 uA
+xrnc     VBNC  NCG   VSS        sky130_fd_pr__res_high_po     w=0.35  l=189.7
+* Bottom mirror density and length (W=63 L=11.5 for 40 uA) at 3 uA
+xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4.725 l=11.5 ad=1.37  as=1.37  pd=10.03 ps=10.03
+
+* ---------------------------------------------------------------- wake-up comparator
+* CMP rises once VBP carries half its final current. The 1 uA excess then
+* charges CMP slowly, which holds ENI back until VBP has settled.
+* Quarter of a VBP unit, 2 uA once VBP has settled
+xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=7.5   l=9    ad=2.17  as=2.17  pd=15.58 ps=15.58
+* IBIAS diode width at twice its length, about 1 uA
+xcmp_n   CMP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* PMOS gate capacitor of about 0.3 pF, sets the ENI delay
+xccmp    VDD   CMP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
+* L=10 limits the crowbar current while CMP ramps through the threshold
+xcmp1_n  CMP1  CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=10   ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Twice the NMOS width, same length
+xcmp1_p  CMP1  CMP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=10   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* L=4 limits the crowbar current while CMP1 falls slowly
+xcmp2_n  CMP2  CMP1  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Twice the NMOS width, same length
+xcmp2_p  CMP2  CMP1  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Minimum size
+xcmp3_n  CMP3  CMP2  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Twice the NMOS width
+xcmp3_p  CMP3  CMP2  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Latches CMP high once CMP3 falls, so ENI switches within nanoseconds
+* instead of following the CMP ramp. Weak enough for the power-down
+* switch to override it.
+xlat     CMP   CMP3  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Drives the output stage clamp and switch gates, about 0.1 pF
+xeni_n   ENI   CMP3  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Twice the NMOS width
+xeni_p   ENI   CMP3  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ---------------------------------------------------------------- power-down switches
+* Short and narrow, they move only node charge and the 2 uA input
+xsib     IBIAS ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbn     VBN   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbnc    VBNC  ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Overrides the CMP latch, which is four times longer
+xscmp    CMP   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Short and narrow, they move only node charge
+xsbp     VBP   ENA   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbpc    VBPC  ENA   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+.ends sibrail_bias

@@ -1,0 +1,44 @@
+* ============================================================================
+* sibrail_fold.spice  folded-cascode summing stage, cascoded mirror load
+* ============================================================================
+* Y1 is the mirror's gate node, the drain side of the first branch. A rise
+* of INP takes current from TOP2 and gives less to BOT2, so OUT1 falls.
+
+.subckt sibrail_fold TOP1 TOP2 BOT1 BOT2 OUT1 VBP VBPC VBNC VDD VSS
+
+* ---------------------------------------------------------------- top sources
+* IF = 40 uA a side, five bias units each (W=30 L=9, 0.4 V overdrive,
+* 1350 um2 a side for offset). Separate units so that each draws its own
+* mismatch.
+xpf1a TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf1b TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf1c TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf1d TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf1e TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf2a TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf2b TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf2c TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf2d TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpf2e TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* ---------------------------------------------------------------- top cascodes
+* Minimum-ish length for a high pole at TOP, overdrive near 0.15 V at 36 uA
+xpc1 Y1   VBPC TOP1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc2 OUT1 VBPC TOP2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---------------------------------------------------------------- bottom cascodes
+* Each body on its own source, in an isolated p-well. Impact ionization in
+* the OUT1 cascode (up to 4 V drain-source at 5.5 V) then returns to BOT2
+* and is counted by the mirror, instead of leaving OUT1 as an offset.
+xnc1 Y1   VBNC BOT1 BOT1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnc2 OUT1 VBNC BOT2 BOT2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---------------------------------------------------------------- bottom mirror
+* 0.5 V overdrive at 56 uA and 730 um2 a side for offset, two units a side
+* for a cross-coupled layout. Gates on Y1, the wide-swing connection.
+xnm1a BOT1 Y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=31.5 l=11.5 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xnm1b BOT1 Y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=31.5 l=11.5 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xnm2a BOT2 Y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=31.5 l=11.5 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xnm2b BOT2 Y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=31.5 l=11.5 ad=9.14 as=9.14 pd=63.58 ps=63.58
+
+.ends sibrail_fold

@@ -1,0 +1,85 @@
+* ============================================================================
+* sibrail_input.spice  complementary input stage with tail boost
+* ============================================================================
+* Node names
+*   TP, TN      main tail nodes (PMOS pair sources, NMOS pair sources)
+*   SP, SN      sense tail nodes
+*   RP, RN      main tail mirror references
+*   GP, GN      sense tail gate diodes
+*   KP, KN      boost mirror diodes (sense pair drains)
+
+.subckt sibrail_input INP INN BOT1 BOT2 TOP1 TOP2 VBN VBP VDD VSS
+
+* ---------------------------------------------------------------- PMOS pair
+* W/L 6.5 for gm/ID near 10 at 4 uA, 200 um2 a side for offset, two units
+* a side for a cross-coupled layout. Body on its own source.
+xmp1a BOT2 INP TP TP sky130_fd_pr__pfet_g5v0d10v5 w=18 l=5.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmp1b BOT2 INP TP TP sky130_fd_pr__pfet_g5v0d10v5 w=18 l=5.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmp2a BOT1 INN TP TP sky130_fd_pr__pfet_g5v0d10v5 w=18 l=5.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmp2b BOT1 INN TP TP sky130_fd_pr__pfet_g5v0d10v5 w=18 l=5.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* ---------------------------------------------------------------- NMOS pair
+* W/L near a third of the PMOS pair for equal gm at It, 100 um2 a side
+xmn1a TOP2 INP TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1b TOP2 INP TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2a TOP1 INN TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2b TOP1 INN TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- sense pairs
+* Quarter-scale copies of the main pairs, drains joined into the boost diodes
+xsp1 KN INP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=9 l=5.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xsp2 KN INN SP SP sky130_fd_pr__pfet_g5v0d10v5 w=9 l=5.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xsn1 KP INP SN SN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn2 KP INN SN SN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- PMOS tails
+* Unit W=40 L=1, 2 uA at It and 8 uA boosted, saturating near 0.12 V there.
+* Main tail is four units on RP; the reference diode is one unit.
+xpt1 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpt2 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpt3 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpt4 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xprd RP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Sense tail of one unit, and its own diode of four units
+xpst SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd1 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd2 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd3 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd4 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---------------------------------------------------------------- NMOS tails
+* Unit W=14 L=1, the mirror image of the PMOS tails
+xnt1 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnt2 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnt3 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnt4 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnrd RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnst SN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnsd1 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnsd2 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnsd3 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnsd4 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* ---------------------------------------------------------------- references
+* It = 8 uA into each tail reference, a full bias unit
+xnri RP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpri RN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* One bias unit (It) into each sense tail diode, which is four tail units so
+* that it sits at the main tail density
+xngi GP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgi GN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* ---------------------------------------------------------------- boost mirrors
+* NMOS sense current (It/4) mirrored 1:3 into RP, so the PMOS reference
+* diode keeps It/4 while the NMOS pair conducts and It once it fades
+xpkd KP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpk1 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpk2 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpk3 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS sense current mirrored 1:3 out of RN
+xnkd KN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnk1 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnk2 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnk3 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends sibrail_input
