@@ -60,10 +60,11 @@ xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=
 xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.26  as=3.26  pd=23.08 ps=23.08
 * Fold cascode density, as in the VBN feed
 xncc     VBNC  VBPC  NCF   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=3.3   l=1    ad=0.96  as=0.96  pd=7.18  ps=7.18
-* VBNC sits 0.57 V above the gate of a bottom mirror replica, so BOT
+* VBNC sits 0.36 V above the gate of a bottom mirror replica, so BOT
 * follows the mirror gate voltage over process and temperature.
-* 190 kOhm, 0.57 V at 3 uA
-xrnc     VBNC  NCG   VSS        sky130_fd_pr__res_high_po     w=0.35  l=189.7
+* 120 kOhm, 0.36 V at 3 uA. The fold cascodes have no body effect,
+* their bodies being on their sources.
+xrnc     VBNC  NCG   VSS        sky130_fd_pr__res_high_po     w=0.35  l=120
 * Bottom mirror density and length (W=63 L=11.5 for 40 uA) at 3 uA
 xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4.725 l=11.5 ad=1.37  as=1.37  pd=10.03 ps=10.03
 

@@ -85,6 +85,15 @@ def test_wakeup(good_run):
     assert values["t_wake_us"] == pytest.approx(0.3 * np.log(0.5 / (1e-3 * 2.15)), rel=1e-2)
 
 
+def test_wakeup_late_output_is_a_lower_bound(tmp_path):
+    # OUT settles with tau = 3 us, so it is still outside its band at 6 us
+    folder = run_deck("wakeup_rc", tmp_path, replace=[("co  out 0  0.3n", "co  out 0  3n")])
+    result = cli("wakeup", folder)
+    assert result.returncode == 0, result.stderr
+    assert "OUT ends outside its band" in result.stderr and "lower bound" in result.stderr
+    assert figures(result.stdout)["t_wake_us"] == pytest.approx(6 - 1.0005, rel=1e-3)
+
+
 def test_supply(good_run):
     values, lines = run("supply", good_run, "--on", 5e-6, 9e-6, "--off", 20e-6, 25e-6)
     assert len(lines) == 2

@@ -64,17 +64,17 @@ dtb   0     topb  dclamp
 * clamp the ideal feeds while the block is off.
 ib24  vddl  g24   24u
 db24  g24   vddl  dclamp
-xc24  g24   vbnc  bot24 0     sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xc24  g24   vbnc  bot24 bot24   sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm24  bot24 g24   0     0     sky130_fd_pr__nfet_g5v0d10v5  w=63   l=11.5 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 ib40  vddl  g40   40u
 db40  g40   vddl  dclamp
-xc40  g40   vbnc  bot40 0     sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xc40  g40   vbnc  bot40 bot40   sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm40  bot40 g40   0     0     sky130_fd_pr__nfet_g5v0d10v5  w=63   l=11.5 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 ib56  vddl  g56   56u
 db56  g56   vddl  dclamp
-xc56  g56   vbnc  bot56 0     sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xc56  g56   vbnc  bot56 bot56   sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xm56  bot56 g56   0     0     sky130_fd_pr__nfet_g5v0d10v5  w=63   l=11.5 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * ---------------------------------------------------------------- input pair thresholds

@@ -1,0 +1,154 @@
+=======================
+SIBRAIL design review
+=======================
+
+1. Scope
+========
+
+The plan of SIBRAIL was reviewed against its requirements before the first
+circuit was built. The review worked concrete cases by hand at the worst
+corner and reported only faults it could show. A second reading of the plan
+added one case about the wake-up measurement (R10). Every finding below is
+covered by a specification row, a bench or a test, and the figures quoted are
+schematic figures from the run named beside them.
+
+The runs cited are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - name
+     - command
+     - what it simulates
+   * - signoff run
+     - ``signoff run signoff/sibrail.toml``
+     - every row at the five corners, schematic, with the planted faults
+   * - tail sweep
+     - ``make tail-sweep``
+     - the input stage alone against common mode, at tt and at ss, -40 C, 3.0 V
+   * - bias deck
+     - ``make block DECK=bias_block CORNER=<corner>``
+     - the bias block alone with replica loads
+   * - budget deck
+     - ``make block DECK=budget CORNER=tt``
+     - operating-point figures of the whole amplifier
+   * - pytest
+     - ``python3 -m pytest tests``
+     - the measurement code on signals with known answers
+
+2. Findings
+===========
+
+The table gives each finding with its failing case, its severity, the fix that
+was built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R1
+     - Bandwidth floor at slow, hot and 3.0 V. A 5 uA tail in moderate
+       inversion and a derating without the high MIM corner gave 2.8 to
+       3.2 MHz against 3.0 MHz.
+     - serious
+     - It = 8 uA with the input devices near a gm/ID of 10 per volt, and the
+       passive corner taken with the process in every corner.
+     - Row ugb_min. The signoff run gives 4.16 MHz at ss_hot, 3.0 V, the
+       lowest of all corners.
+   * - R2
+     - Bandwidth ratio at 3.0 V. Pairs in moderate inversion and a PMOS pair
+       sized from u0 alone gave a ratio of 1.28 to 1.34.
+     - serious
+     - Pairs near a gm/ID of 10 at It. The PMOS pair W/L is 2.45 times the
+       NMOS pair, set from the simulated gm of both pairs at It.
+     - Row ugb_ratio. The signoff run gives 1.22 at ss_hot, 3.0 V, against
+       1.4. The stretch limit of 1.2 is missed at ss_cold and ss_hot.
+   * - R3
+     - Transitions between the pairs. Sense tails biased from VBN faded
+       0.125 V before the main tails and boosted the other tail early.
+     - serious
+     - Each sense pair is a quarter-scale copy of its main pair with its tail
+       biased from its own four-unit diode, at the main tail's density.
+     - Row ugb_ratio, and the tail sweep, whose curve is in the README. The
+       boost starts where the main tail leaves saturation at both corners
+       swept.
+   * - R4
+     - Phase margin at every corner. The pole-zero pair of the bottom mirror
+       gate node was left out of the phase chain.
+     - serious
+     - The pair is counted, and the output pole and Rz are placed for the
+       fast, cold corner.
+     - Row phase_margin at every common mode, corner and supply. The signoff
+       run gives 65.6 degrees at ff_cold and 61.2 degrees at ff_hot, 3.0 V,
+       the lowest of all corners.
+   * - R5
+     - Output pole. The plan used gm_out / (CL + C1) without the C1 CL / Cc
+       term.
+     - serious
+     - Minimum-length driver with C1 near 0.1 pF (budget deck), 120 uA
+       budgeted in the sink for gm_out near 1.4 mS, Rz near 6 kOhm.
+     - Row phase_margin, as for R4.
+   * - R6
+     - Wake-up with EN stuck low. The load holds the disabled OUT at VDD/2, so
+       a dead amplifier read 0 us, and a late glitch was timed at the first
+       settling.
+     - serious
+     - t_wake is the later of OUT's last entry into its 0.1 % band and the
+       supply current's last entry into its 10 % band. A run whose enabled
+       supply current is under 10 uA gives no figure. The output stage is
+       released by ENI only after VBP has settled.
+     - Row wakeup (1.78 to 2.14 us over the corners in the signoff run), and
+       the pytest cases for a trace that never wakes and a trace with a late
+       glitch.
+   * - R7
+     - Offset at 0.3 V. The bottom mirror carries IF + 2 It there, and the
+       strong-inversion pairs raise every fold term.
+     - serious
+     - Top sources of 1350 um2 at 0.4 V overdrive, bottom mirror of 724 um2 at
+       0.5 V, budgeted at the real currents (56 uA in the mirror at 0.3 V).
+     - Rows offset_low, offset_mid and offset_high with 30 samples. At tt the
+       signoff run gives 2.45, 2.08 and 2.10 mV, and the worst corner is
+       ss_cold at 0.3 V with 2.54 mV.
+   * - R8
+     - Supply current. The tail references were not counted.
+     - minor
+     - Tail mirrors 1:4 with a reference of It, a boost of 3/4 It, both
+       counted. The sense-tail diodes take a further It each.
+     - Row idd, 263 uA at tt in the signoff run.
+   * - R9
+     - Wake-up time. The IBIAS diode drove the 1:50 sink gate from 2 uA.
+     - minor
+     - The IBIAS diode drives only small gates. VBP and VBN are driven by
+       10 uA branches.
+     - Row wakeup. The bias deck gives VBP within 1 % 1.09 to 1.24 us after
+       EN.
+   * - R10
+     - Wake-up with a late release. At slow and cold the OUT1 clamp can be
+       released after the run ends. With final values taken from the end of
+       the same run, OUT and the supply current are in their bands, and the
+       row passes an amplifier whose output stage never woke.
+     - serious
+     - Final values come from an EN-high operating point of the same circuit,
+       and the run lasts 30 us after EN. A signal that ends outside its band
+       gives the run's length after EN as a lower bound, which fails the row.
+       The sink is switched by ENI, so it cannot pull OUT down while the
+       driver is clamped.
+     - Row wakeup, the pytest cases for an output that ends outside its band,
+       and the planted fault late_output_release, which the signoff run
+       catches on row wakeup.
+
+3. Cases found sound
+====================
+
+The review also worked these cases and found no fault: no dead zone at
+3.0 V, slow and cold; the PMOS pair saturated at a common mode of 0 V and the
+NMOS pair at VDD; the output swing of 0.5 V to VDD - 0.5 V into the rated load;
+gate stress under 5.5 V; power-down leakage in the nanoamperes; the IBIAS
+shunt; no latch-like state in the enable sequence; and the CPU time of the
+sign-off run.
