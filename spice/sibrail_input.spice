@@ -19,7 +19,8 @@ xmp2a BOT1 INN TP TP sky130_fd_pr__pfet_g5v0d10v5 w=18 l=5.5 ad=5.22 as=5.22 pd=
 xmp2b BOT1 INN TP TP sky130_fd_pr__pfet_g5v0d10v5 w=18 l=5.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * ---------------------------------------------------------------- NMOS pair
-* W/L near a third of the PMOS pair for equal gm at It, 100 um2 a side
+* W/L 2.45 times smaller than the PMOS pair, set for equal gm at It from
+* the simulated pairs, 100 um2 a side
 xmn1a TOP2 INP TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn1b TOP2 INP TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn2a TOP1 INN TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
