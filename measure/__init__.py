@@ -5,6 +5,7 @@
 from .errors import MeasureError
 from .figures import (
     Loop,
+    Wake,
     loop_figures,
     max_error,
     rise_time,
@@ -19,6 +20,7 @@ from .raw import read_raw
 __all__ = [
     "Loop",
     "MeasureError",
+    "Wake",
     "loop_figures",
     "max_error",
     "read_raw",
