@@ -21,7 +21,7 @@ BENCHES := ac offset wakeup supply buffer
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff venv block tail-sweep bandwidth-curve $(BENCHES:%=sim-%)
+.PHONY: all check test signoff venv block tail-sweep bandwidth-curve crossings $(BENCHES:%=sim-%)
 
 # ---------------------------------------------------------------- typical corner
 # Each bench runs once at tt on the schematic; the tables are then joined.
@@ -66,12 +66,27 @@ bandwidth-curve: venv sim-ac
 	    "tt 3.0 V=build/signoff/sibrail.sim.ac/spec/ac/tt_vdd_3.0/ac_points.csv" \
 	    "tt 5.5 V=build/signoff/sibrail.sim.ac/spec/ac/tt_vdd_5.5/ac_points.csv"
 
+# ---------------------------------------------------------------- corner crossings
+# The crossings that the locked corners skip, the bias current 20 % off at
+# the hot corners, and the enable pulse, on the schematic. Each group leaves
+# its table in build/crossings/GROUP/spec/table.md.
+CROSS := signoff sim benches/crossings.toml
+
+crossings: venv
+	$(CROSS) offset wakeup buffer --samples 0 --corner ss_cold_5v5,ff_hot_3v0 --out build/crossings/supply
+	$(CROSS) ac wakeup --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --out build/crossings/passives
+	$(CROSS) ac buffer --corner sf_cold,sf_hot,fs_cold,fs_hot --out build/crossings/skew
+	$(CROSS) ac buffer wakeup --corner ss_hot_ib1u6,ss_hot_ib2u4,ff_hot_ib1u6,ff_hot_ib2u4 --out build/crossings/ibias
+	$(CROSS) enpulse --corner ss_cold,ff_hot --at pulse=100e-9,2e-6 --out build/crossings/enpulse
+	$(CROSS) startup --corner ss_cold,ff_hot --out build/crossings/startup
+
 # ---------------------------------------------------------------- block decks
 # make block DECK=bias_block CORNER=ss_cold [VDD=5.5] runs benches/blocks/DECK.sp
 # in build/blocks/DECK/CORNER with a corner.spice written for it.
 block:
 	@set -- $(corner_$(CORNER)); test -n "$$1" || { echo "unknown corner $(CORNER)"; exit 2; }; \
 	dir=build/blocks/$(DECK)/$(CORNER); mkdir -p $$dir; \
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$dir/.spiceinit; \
 	{ echo "* corner $(CORNER)"; \
 	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
 	  echo ".include $(MODELS)/parameters_fet_$$1.spice"; \

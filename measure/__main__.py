@@ -23,8 +23,13 @@ def _parser():
     parser = _Parser(prog="measure", description="Print the figures of a testbench run.")
     commands = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
-    for bench in ("ac", "offset", "wakeup"):
+    for bench in ("ac", "offset"):
         commands.add_parser(bench).add_argument("rundir")
+
+    wakeup = commands.add_parser("wakeup")
+    wakeup.add_argument("rundir")
+    wakeup.add_argument("--after", type=float, default=0.0, metavar="T")
+    wakeup.add_argument("--figure", default="t_wake_us", metavar="NAME")
 
     supply = commands.add_parser("supply")
     supply.add_argument("rundir")
@@ -40,6 +45,8 @@ def _parser():
 def _figures(args):
     if args.bench == "supply":
         return benches.supply(args.rundir, args.on, args.off)
+    if args.bench == "wakeup":
+        return benches.wakeup(args.rundir, args.after, args.figure)
     if args.bench == "buffer":
         return benches.buffer(args.rundir, args.start)
     return getattr(benches, args.bench)(args.rundir)

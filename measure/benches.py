@@ -93,7 +93,7 @@ def offset(rundir):
 
 # ---------------------------------------------------------------- wakeup
 
-def wakeup(rundir):
+def wakeup(rundir, after=0.0, figure="t_wake_us"):
     rundir = _folder(rundir)
     op = read_raw(rundir / "wakeup_op.raw", ["v(out)", "i(vdd)"], "op")
     path = rundir / "wakeup_tran.raw"
@@ -103,11 +103,11 @@ def wakeup(rundir):
     with _about(path):
         wake = wake_time(
             tran["time"], tran["v(out)"], -tran["i(vdd)"], tran["v(en)"],
-            out_final=op["v(out)"][0], idd_final=-op["i(vdd)"][0])
+            out_final=op["v(out)"][0], idd_final=-op["i(vdd)"][0], after=after)
     if wake.unsettled:
         print(f"measure wakeup: {path}: {wake.unsettled} ends outside its band around the EN-high "
-              f"operating point, so t_wake_us is only a lower bound", file=sys.stderr)
-    return [("t_wake_us", wake.seconds * 1e6)]
+              f"operating point, so {figure} is only a lower bound", file=sys.stderr)
+    return [(figure, wake.seconds * 1e6)]
 
 
 # ---------------------------------------------------------------- supply

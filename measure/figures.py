@@ -81,16 +81,22 @@ def loop_figures(freq, h):
 
 # ---------------------------------------------------------------- transients
 
-def rise_time(t, en):
-    """First time EN rises through half of its maximum."""
+def rise_time(t, en, after=0.0):
+    """First time after `after` that EN rises through half of its maximum."""
     t, en = _waveform(t, en)
     high = en.max()
     if high <= 0:
         raise MeasureError(f"EN never rises (maximum {high:.4g} V)")
     level = 0.5 * high
-    if en[0] >= level:
-        raise MeasureError(f"EN is already high at the start of the run ({en[0]:.4g} V)")
-    k = np.argmax(en >= level)
+    start = int(np.searchsorted(t, after))
+    if start >= t.size:
+        raise MeasureError(f"the run ends before {after:.6g} s")
+    if en[start] >= level:
+        raise MeasureError(f"EN is already high at {t[start]:.6g} s ({en[start]:.4g} V)")
+    rising = np.nonzero(en[start:] >= level)[0]
+    if rising.size == 0:
+        raise MeasureError(f"EN never rises after {after:.6g} s")
+    k = start + rising[0]
     return _cross(t[k - 1], t[k], en[k - 1], en[k], level)
 
 
@@ -108,13 +114,13 @@ def settle_time(t, y, final, band):
     return _cross(t[k], t[k + 1], y[k], y[k + 1], edge)
 
 
-def wake_time(t, out, idd, en, out_final, idd_final):
+def wake_time(t, out, idd, en, out_final, idd_final, after=0.0):
     """Time from EN rising to OUT and the supply current both settling."""
     if not idd_final >= IDD_AWAKE:
         raise MeasureError(
             f"supply current with EN high is {idd_final * 1e6:.4g} uA, under "
             f"{IDD_AWAKE * 1e6:g} uA, the amplifier never woke")
-    t_en = rise_time(t, en)
+    t_en = rise_time(t, en, after)
     t_out = settle_time(t, out, out_final, OUT_BAND * abs(out_final))
     t_idd = settle_time(t, idd, idd_final, IDD_BAND * idd_final)
 

@@ -4,7 +4,6 @@
 * Node names
 *   ENB, ENA     enable complement and buffered enable
 *   NF, NCF      drains of the cascoded VBN and VBNC feeds
-*   PCA          VBPC stack, between the PMOS diode and the resistor
 *   NCG          VBNC stack, gate of the bottom mirror replica
 *   CMP          wake-up comparator output
 *   CMP1..CMP3   inverter chain from CMP to ENI
@@ -37,20 +36,20 @@ xnm5     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=
 xpd      VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=37.5  l=9    ad=10.88 as=10.88 pd=75.58 ps=75.58
 * Copy of the VBP diode, 10 uA into the VBN diode
 xpm      NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=37.5  l=9    ad=10.88 as=10.88 pd=75.58 ps=75.58
-* Fold cascode density (W=40 for 36 uA). The cascode holds the copy at the
-* fold top drop, which avoids a 6 % rise of the VBN current from 3 V to 5.5 V.
-xpmc     VBN   VBPC  NF    VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11    l=1    ad=3.19  as=3.19  pd=22.58 ps=22.58
-* Unit density and length (8 uA per W=4 L=2) at 10 uA
-xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=5     l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
+* Fold cascode density and length (W=160 L=2 for 40 uA) at 10 uA, body on
+* its source as there. The cascode holds the copy at the fold top drop,
+* which avoids a 6 % rise of the VBN current from 3 V to 5.5 V.
+xpmc     VBN   VBPC  NF    NF   sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6  as=11.6  pd=80.58 ps=80.58
+* Unit density and length (8 uA per W=12 L=6) at 10 uA. Nine times the first
+* area, as the input stage's feeds it masters, for mismatch.
+xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=15    l=6    ad=4.35  as=4.35  pd=30.58 ps=30.58
 
 * ---------------------------------------------------------------- VBPC
-* VBPC sits one unit-density VSG plus 0.38 V below VDD, so the fold
-* cascodes hold VDD - TOP near 0.45 V. The VSG difference between the unit
-* and the cascode grows when hot, as the top source vdsat does.
-* 3 uA at unit density and length
-xpcd     PCA   PCA   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.26  as=3.26  pd=23.08 ps=23.08
-* 126 kOhm, 0.38 V at 3 uA
-xrpc     PCA   VBPC  VSS        sky130_fd_pr__res_high_po     w=0.35  l=125.6
+* One PMOS diode at high density: its VSG exceeds the fold cascode's by the
+* drop that the top sources need, and follows IBIAS, process and temperature
+* as their vdsat does (no resistor drop to go wrong when IBIAS is 20 % off).
+* W=2 L=4.5 at 3 uA holds VDD - TOP near 0.4 to 0.55 V over the corners.
+xpcd     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=4.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 * 1.5 copies of the IBIAS diode, 3 uA. VBN waits for VBPC through its
 * cascode, so this sink hangs on IBIAS and not on VBN.
 xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
@@ -58,8 +57,9 @@ xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=
 * ---------------------------------------------------------------- VBNC
 * 3 uA at unit density and length
 xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.26  as=3.26  pd=23.08 ps=23.08
-* Fold cascode density, as in the VBN feed
-xncc     VBNC  VBPC  NCF   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=3.3   l=1    ad=0.96  as=0.96  pd=7.18  ps=7.18
+* Fold cascode density and length at 3 uA, body on its source, as in the
+* VBN feed
+xncc     VBNC  VBPC  NCF   NCF  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58
 * VBNC sits 0.36 V above the gate of a bottom mirror replica, so BOT
 * follows the mirror gate voltage over process and temperature.
 * 120 kOhm, 0.36 V at 3 uA. The fold cascodes have no body effect,
@@ -75,8 +75,10 @@ xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4.725 l=11.5 ad=
 xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=7.5   l=9    ad=2.17  as=2.17  pd=15.58 ps=15.58
 * IBIAS diode width at twice its length, about 1 uA
 xcmp_n   CMP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
-* PMOS gate capacitor of about 0.3 pF, sets the ENI delay
-xccmp    VDD   CMP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
+* NMOS gate capacitor of about 0.3 pF to VSS, sets the ENI delay. To VSS,
+* so that a supply ramp with EN tied high does not drag CMP up and latch
+* ENI before VBP is biased.
+xccmp    VSS   CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
 * L=10 limits the crowbar current while CMP ramps through the threshold
 xcmp1_n  CMP1  CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=10   ad=0.29  as=0.29  pd=2.58  ps=2.58
 * Twice the NMOS width, same length

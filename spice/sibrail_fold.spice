@@ -7,24 +7,44 @@
 .subckt sibrail_fold TOP1 TOP2 BOT1 BOT2 OUT1 VBP VBPC VBNC VDD VSS
 
 * ---------------------------------------------------------------- top sources
-* IF = 40 uA a side, five bias units each (W=30 L=9, 0.4 V overdrive,
-* 1350 um2 a side for offset). Separate units so that each draws its own
-* mismatch.
-xpf1a TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf1b TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf1c TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf1d TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf1e TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf2a TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf2b TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf2c TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf2d TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpf2e TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* IF = 40 uA a side at a 0.4 V overdrive, 1350 um2 a side for offset. Ten
+* half units (W=15 L=9) a side, so that two rows of the drawn array share
+* one centroid; one instance a drawn unit, each with its own mismatch.
+xpf1a TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1b TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1c TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1d TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1e TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1f TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1g TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1h TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1i TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1j TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2a TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2b TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2c TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2d TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2e TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2f TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2g TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2h TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2i TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf2j TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * ---------------------------------------------------------------- top cascodes
-* Minimum-ish length for a high pole at TOP, overdrive near 0.15 V at 36 uA
-xpc1 Y1   VBPC TOP1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpc2 OUT1 VBPC TOP2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L=2 so that the very different drains (Y1 near 1.3 V, OUT1 up to 4.4 V)
+* leave TOP1 and TOP2 together: at L=1 barrier lowering moved the top
+* sources apart. W=160 a side (four W=40 units) keeps the overdrive near
+* 0.15 V at 36 uA. Bodies on their sources, each side in its own n-well, so
+* that impact ionization at the OUT1 drain returns to TOP2 and not to VDD.
+xpc1a Y1   VBPC TOP1 TOP1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc1b Y1   VBPC TOP1 TOP1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc1c Y1   VBPC TOP1 TOP1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc1d Y1   VBPC TOP1 TOP1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc2a OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc2b OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc2c OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpc2d OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---------------------------------------------------------------- bottom cascodes
 * Each body on its own source, in an isolated p-well. Impact ionization in

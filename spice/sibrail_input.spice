@@ -41,12 +41,14 @@ xpt2 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 xpt3 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpt4 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xprd RP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* Sense tail of one unit, and its own diode of four units
-xpst SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpsd1 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpsd2 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpsd3 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpsd4 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Sense tail of one unit, and its own diode of four units, each W=120 L=3:
+* the tail unit's density at nine times its area, because the 1:3 boost
+* subtraction multiplies their mismatch three to four times in mid-range.
+xpst SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xpsd1 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xpsd2 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xpsd3 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xpsd4 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * ---------------------------------------------------------------- NMOS tails
 * Unit W=14 L=1, the mirror image of the PMOS tails
@@ -55,32 +57,38 @@ xnt2 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.5
 xnt3 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xnt4 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xnrd RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnst SN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnsd1 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnsd2 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnsd3 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnsd4 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Sense tail and its diode, W=42 L=3, nine times the unit's area at its density
+xnst SN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xnsd1 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xnsd2 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xnsd3 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xnsd4 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * ---------------------------------------------------------------- references
-* It = 8 uA into each tail reference, a full bias unit
-xnri RP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* It = 8 uA into each tail reference, a full bias unit. The NMOS feeds are
+* W=12 L=6, nine times the first W=4 L=2 at its W/L, as is their master in
+* the bias block: a feed error enters a mid-range tail four times over. The
+* PMOS feeds are the 270 um2 bias unit already and stay.
+xnri RP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpri RN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * One bias unit (It) into each sense tail diode, which is four tail units so
 * that it sits at the main tail density
-xngi GP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xngi GP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpgi GN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * ---------------------------------------------------------------- boost mirrors
 * NMOS sense current (It/4) mirrored 1:3 into RP, so the PMOS reference
-* diode keeps It/4 while the NMOS pair conducts and It once it fades
-xpkd KP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpk1 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpk2 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpk3 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* diode keeps It/4 while the NMOS pair conducts and It once it fades.
+* W=30 L=6 and, below, W=12 L=6: nine times the first units' area at their
+* W/L, since a 1:3 error is multiplied three times in the mid-range tail.
+xpkd KP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpk1 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpk2 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpk3 RP KP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * PMOS sense current mirrored 1:3 out of RN
-xnkd KN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnk1 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnk2 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnk3 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnkd KN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnk1 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnk2 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnk3 RN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends sibrail_input

@@ -121,3 +121,34 @@ def test_settled_before_enable():
     idd = np.full_like(T, IDD_HIGH)
     with pytest.raises(MeasureError, match="before EN rose"):
         wake_time(T, out, idd, EN, OUT_HIGH, IDD_HIGH)
+
+
+# ---------------------------------------------------------------- enable pulse
+# EN starts high, falls at 1 us and rises again at 3 us. Only the second
+# rise counts once the search starts inside the low pulse.
+
+T_BACK   = 3.0005e-6
+EN_PULSE = 3.3 * (1 - np.clip((T - 1e-6) / 1e-9, 0, 1) + np.clip((T - 3e-6) / 1e-9, 0, 1))
+
+
+def test_enable_pulse_rise_after():
+    assert rise_time(T, EN_PULSE, after=2e-6) == pytest.approx(T_BACK, rel=1e-9)
+    assert rise_time(T, EN, after=0.5e-6) == pytest.approx(T_EN, rel=1e-9)
+
+
+def test_enable_pulse_wake_counts_from_second_rise():
+    tau = 200e-9
+    out = exponential(OUT_HIGH, 0.9 * OUT_HIGH, 20e-9, t0=1e-6)
+    out = np.where(T >= T_BACK, exponential(0.9 * OUT_HIGH, OUT_HIGH, tau, t0=T_BACK), out)
+    idd = np.where((T > 1e-6) & (T < T_BACK), 0.0, IDD_HIGH)
+    wake = wake_time(T, out, idd, EN_PULSE, OUT_HIGH, IDD_HIGH, after=2e-6)
+    assert wake.seconds == pytest.approx(np.log(0.1 / 1e-3) * tau, rel=1e-3)
+
+
+def test_enable_pulse_search_start_must_be_low():
+    with pytest.raises(MeasureError, match="already high"):
+        rise_time(T, EN_PULSE, after=4e-6)
+    with pytest.raises(MeasureError, match="never rises after"):
+        rise_time(T, EN_PULSE * (T < 2e-6), after=2e-6)
+    with pytest.raises(MeasureError, match="ends before"):
+        rise_time(T, EN_PULSE, after=20e-6)

@@ -74,14 +74,22 @@ echo "gm_pmos_pair_us = $&gm_p_us"
 echo "gm_nmos_pair_us = $&gm_n_us"
 
 * fold and output stage
-let i_top = abs(@m.xfold.xpf1a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xfold.xpf1b.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xfold.xpf1c.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xfold.xpf1d.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xfold.xpf1e.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let i_top = 10*abs(@m.xfold.xpf1a.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let i_sink = @m.xoutput.xns.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
 let gm_out = @m.xoutput.xpd.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e3
-let c1 = (@m.xoutput.xpd.msky130_fd_pr__pfet_g5v0d10v5[cgg] + abs(@m.xfold.xpc2.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xfold.xpc2.msky130_fd_pr__pfet_g5v0d10v5[capbd] + abs(@m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xpk.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xoutput.xpk.msky130_fd_pr__pfet_g5v0d10v5[capbd] + 15e-15)*1e12
+let c1 = (@m.xoutput.xpd.msky130_fd_pr__pfet_g5v0d10v5[cgg] + 4*abs(@m.xfold.xpc2a.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + 4*@m.xfold.xpc2a.msky130_fd_pr__pfet_g5v0d10v5[capbd] + abs(@m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xpk.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xoutput.xpk.msky130_fd_pr__pfet_g5v0d10v5[capbd] + 15e-15)*1e12
 echo "fold_top_ua = $&i_top"
 echo "sink_ua = $&i_sink"
 echo "gm_out_ms = $&gm_out"
 echo "c1_pf = $&c1"
+let top_drop = supply - v(top1)
+let top_skew_mv = (v(top2) - v(top1))*1e3
+let bot_drop = v(bot1)
+echo "top_drop_v = $&top_drop"
+echo "top_skew_mv = $&top_skew_mv"
+echo "bot1_v = $&bot_drop"
+let vos_mv = (v(inp) - v(inn))*1e3
+echo "vos_mid_mv = $&vos_mv"
 
 * boosted tails near the rails
 let low = 0.3
