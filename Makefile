@@ -21,19 +21,21 @@ BENCHES := ac offset wakeup supply buffer
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff venv block tail-sweep bandwidth-curve crossings $(BENCHES:%=sim-%)
+.PHONY: all check test signoff layout layout-picture venv block tail-sweep bandwidth-curve crossings $(BENCHES:%=sim-%)
 
 # ---------------------------------------------------------------- typical corner
-# Each bench runs once at tt on the schematic; the tables are then joined.
+# Each bench runs once at tt on the extraction of the drawn amplifier; the
+# tables are then joined. The ac bench leaves out its mismatch row, which
+# belongs to the slow hot corner.
 all: venv
 	$(MAKE) --no-print-directory -j 5 $(BENCHES:%=sim-%)
 	@echo
-	@echo "SIBRAIL at tt, schematic"
+	@echo "SIBRAIL at tt, extracted layout"
 	@head -n 2 build/signoff/sibrail.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/sibrail.sim.$$bench/spec/table.md; done
 
-$(BENCHES:%=sim-%): sim-%:
-	@mkdir -p build; signoff sim signoff/sibrail.toml $* --corner tt > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
+$(BENCHES:%=sim-%): sim-%: layout
+	@mkdir -p build; signoff sim signoff/sibrail.toml $* --corner tt $(if $(filter ac,$*),--samples 0) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 
 # ---------------------------------------------------------------- checks
 check: test signoff
@@ -41,9 +43,17 @@ check: test signoff
 test: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending)"; cat signoff/pending; exit $$status
+
+# ---------------------------------------------------------------- layout
+# The top cell with the four blocks as its subcells, and each block alone.
+layout: venv
+	python3 layout/sibrail.py
+
+layout-picture: layout
+	python3 -m measure.plots layout doc/layout.png sibrail=build/gds/sibrail.gds
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt

@@ -2,7 +2,6 @@ ac  open-loop response over common mode
 * ============================================================================
 * ac.sp  open-loop gain and phase, common mode 0 V to VDD
 * ============================================================================
-.include ../spice/sibrail.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- enable
@@ -32,6 +31,18 @@ while k <= steps
   let common = k*supply/steps
   alter vcm dc = $&common
   ac dec 20 0.1 1g
+  * A gain under 10 at 0.1 Hz is an operating point that Newton missed
+  * (the transient fallback leaves the servo unsettled): solve it again
+  * with another servo gain, which sends Newton along another path.
+  if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
+    alter eerr gain = 300
+    ac dec 20 0.1 1g
+  end
+  if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
+    alter eerr gain = 3000
+    ac dec 20 0.1 1g
+  end
+  alter eerr gain = 1000
   let vcm = 0*frequency + common
   set stem = "ac_$&k"
   write {$stem}.raw frequency v(out) v(inp) v(inn) vcm

@@ -2,7 +2,6 @@ buffer  unity-gain buffer over a slow triangle
 * ============================================================================
 * buffer.sp  buffer error from 0.5 V to VDD-0.5 V and back
 * ============================================================================
-.include ../spice/sibrail.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- stimulus

@@ -2,7 +2,6 @@ enpulse  enabled buffer with a short low pulse on EN
 * ============================================================================
 * enpulse.sp  EN low for a pulse, then high, unity-gain buffer
 * ============================================================================
-.include ../spice/sibrail.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- stimulus

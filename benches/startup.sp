@@ -2,7 +2,6 @@ startup  power-up with EN tied to VDD, unity-gain buffer
 * ============================================================================
 * startup.sp  power-up of the buffer with EN tied to VDD
 * ============================================================================
-.include ../spice/sibrail.spice
 
 * ---------------------------------------------------------------- supplies
 * Every supply and the bias current ramp together from 1 us to 2 us. The DC

@@ -2,7 +2,6 @@ supply  enabled and power-down supply current
 * ============================================================================
 * supply.sp  supply current of the buffer, enabled then disabled
 * ============================================================================
-.include ../spice/sibrail.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- stimulus

@@ -2,7 +2,6 @@ wakeup  enable to settled output, unity-gain buffer
 * ============================================================================
 * wakeup.sp  wake-up of the unity-gain buffer at VDD/2
 * ============================================================================
-.include ../spice/sibrail.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- stimulus

@@ -8,9 +8,12 @@ SIBRAIL design review
 The plan of SIBRAIL was reviewed against its requirements before the first
 circuit was built. The review worked concrete cases by hand at the worst
 corner and reported only faults it could show. A second reading of the plan
-added one case about the wake-up measurement (R10). Every finding below is
+added one case about the wake-up measurement (R10). A review of the first
+circuit and of the layout plan added R11 to R19, whose runs are recorded in
+the SIBRAIL corners and mismatch record. Every finding below is
 covered by a specification row, a bench or a test, and the figures quoted are
-schematic figures from the run named beside them.
+schematic figures from the run named beside them unless they are said to come
+from the extraction.
 
 The runs cited are these.
 
@@ -36,6 +39,12 @@ The runs cited are these.
    * - pytest
      - ``python3 -m pytest tests``
      - the measurement code on signals with known answers
+   * - layout run
+     - ``signoff run signoff/sibrail_layout.toml``
+     - DRC, LVS and extraction of each block and of the whole amplifier
+   * - crossings
+     - ``make crossings``
+     - the corners that the locked corners skip, on the schematic
 
 2. Findings
 ===========
@@ -140,8 +149,84 @@ was built and the run that covers it.
        The sink is switched by ENI, so it cannot pull OUT down while the
        driver is clamped.
      - Row wakeup, the pytest cases for an output that ends outside its band,
-       and the planted fault late_output_release, which the signoff run
-       catches on row wakeup.
+       and the planted fault short_release_sink (ENI released late or never,
+       in the drawn circuit), which the signoff run catches on row wakeup.
+   * - R11
+     - Hot systematic offset. The buffer error at ff_hot, 5.5 V, was 2.0 to
+       3.3 mV along the triangle against about 0.5 mV at tt: the L=1 top
+       cascodes saw Y1 near 1.3 V and OUT1 near 4.4 V, and the top sources
+       sat at the edge of saturation.
+     - serious
+     - Top cascodes W=40 L=2 with bodies on their own sources, top sources
+       split into ten W=15 L=9 units a side, VBPC from a diode that follows
+       IBIAS and the corner (failure note 2.4).
+     - Row buffer at ff_hot: 3.30 mV before, 1.82 mV after, schematic
+       (corners record, section 2.1); the extracted figure is in the README.
+   * - R12
+     - Bias current 20 % off. VBPC came from a resistor, so the cascode
+       margin did not follow IBIAS.
+     - serious
+     - VBPC from the tracking diode of R11 (failure note 2.5).
+     - ``make crossings``, group ibias: every locked limit met at ss_hot and
+       ff_hot with 1.6 and 2.4 uA; lowest phase margin 56.1 degrees (corners
+       record, section 2.2).
+   * - R13
+     - Offset confidence. A 30-sample sigma of 2.53 mV has a 90 % upper
+       bound of 3.07 mV.
+     - serious
+     - The 300-sample run first lost samples to the bench's operating point
+       (failure note 3.5); the bench was mended and the run repeated. No
+       sigma above 3 mV, so the fold was left as drawn.
+     - Offset 300 run at ss_cold on the extraction (corners record,
+       section 2.4).
+   * - R14
+     - EN pulses of 100 ns and 2 us never simulated.
+     - serious
+     - None needed: OUT is back within 0.1 % 1.79 to 2.06 us after EN rises.
+     - ``make crossings``, group enpulse, at ss_cold and ff_hot, schematic
+       (corners record, section 2.6).
+   * - R15
+     - Power-up with EN tied high: the ENI delay capacitor on VDD could
+       release the output stage before VBP settles.
+     - minor
+     - The capacitor is an NMOS gate to VSS (failure note 2.7).
+     - Own row startup at every corner, on the extraction; 1.73 and 2.03 us
+       at ss_cold and ff_hot on the schematic.
+   * - R16
+     - Dummies inside source-tied wells would forward-bias into TN or TP.
+     - serious
+     - Every dummy has gate, source and drain on the body net of its own
+       well, so it is a shorted device.
+     - LVS of each block and of the whole amplifier in
+       ``signoff/sibrail_layout.toml`` (match, shorted dummies dropped), then
+       the ac rows over the whole common-mode sweep on the extraction.
+   * - R17
+     - Boost subtraction multiplying small-unit mismatch: ratio 1.188 to
+       1.393 over 30 samples at ss_hot, 3.0 V.
+     - serious
+     - Feeds, sense tails, their diodes and the boost mirrors about nine
+       times larger at the same W/L and density, each ratio group one
+       interdigitated row (failure note 2.6).
+     - Own row ugb_ratio_mismatch (30 samples at ss_hot, 3.0 V, every one at
+       most 1.4): 1.192 to 1.272 on the schematic; the extracted figure is in
+       the README.
+   * - R18
+     - Matching patterns and model bins: split units moved into other bins.
+     - minor
+     - Main pairs as 2 by 2 cross-quads, top sources ten units a side in
+       common centroid, and the schematic carries one instance for each drawn
+       unit (the input stage's sense tails and diodes as three or two units
+       of W=40 and W=21, the bias block's VBP diode and its copies as W=12.5
+       units and its cascode copies as W=10 units, the output driver, sink
+       and switch as W=20 units).
+     - LVS of each block, which compares every unit's W and L within 1 %.
+       The tail sweep was not repeated on the extracted input stage.
+   * - R19
+     - Poly resistor names: Magic extracts the fixed-width names.
+     - minor
+     - None needed: LVS matches the generic res_high_po of the schematic
+       against the extracted res_high_po_0p35 and res_high_po_1p41.
+     - LVS of the bias and output blocks in ``signoff/sibrail_layout.toml``.
 
 3. Cases found sound
 ====================

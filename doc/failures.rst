@@ -49,6 +49,48 @@ A VBPC sink hung on VBN could not start, because the VBN feed is cascoded on
 VBPC and so waits for it. The VBPC sink is taken from the IBIAS diode instead
 (``make block DECK=bias_block``).
 
+2.4 Buffer error at fast and hot three times tt's
+-------------------------------------------------
+
+The buffer error at ff_hot, 5.5 V, was 3.30 mV against 0.45 mV at tt. The L=1
+top cascodes saw very different drains (Y1 near 1.3 V, OUT1 near 4.4 V), so
+drain-induced barrier lowering put TOP1 about 25 mV below TOP2, and the top
+sources, near the edge of saturation, turned that into a current imbalance.
+A first fix, wider top cascodes with their bodies on VDD, traded this for
+impact-ionization current into the VDD well of 2.7 to 3.3 mV at ss. The fix
+kept makes the top cascodes W=40 L=2 with their bodies on their own sources,
+and biases VBPC from a diode (W=2 L=4.5) fed by a copy of IBIAS, so that the
+cascode bias follows the corner. The buffer error at ff_hot fell to 1.82 mV
+(signoff run at ff_hot, schematic). The rest is the OUT1-side cascode, whose
+VDS is only 12 mV above VDSAT at ff_hot (SIBRAIL corners and mismatch record,
+section 2.1).
+
+2.5 Cascode bias that ignored the bias current
+----------------------------------------------
+
+VBPC came from a resistor, so with IBIAS 20 % off the top cascodes' margin
+moved the wrong way. The VBPC diode of 2.4 replaces it, and IBIAS at 1.6 and
+2.4 uA now meets every locked limit at ss_hot and ff_hot (make crossings, group
+ibias).
+
+2.6 Boost mirrors that multiplied their own mismatch
+----------------------------------------------------
+
+The 1:3 boost subtraction scales the mismatch of the reference feeds, sense
+tails, their diodes and the boost mirrors by three to four in each mid-range
+tail. Over 30 samples at ss_hot, 3.0 V, the bandwidth ratio reached 1.393
+against 1.4. Those units are now about nine times larger at the same W/L and
+density, with the bias block's masters of the feeds, and the ratio over the
+same samples is 1.192 to 1.272 (own row ugb_ratio_mismatch).
+
+2.7 ENI delay capacitor on VDD
+------------------------------
+
+The ENI delay capacitor was a PMOS to VDD, which at power-up starts charged
+to the wrong side and can release the output stage before VBP has settled. It
+is now an NMOS to VSS. The start-up deck showed no failure before the move
+(1.27 and 1.17 us at ss_cold and ff_hot); after it, 1.73 and 2.03 us.
+
 3. Benches and measurement
 ==========================
 
@@ -64,9 +106,10 @@ run was void. The file name is now built in a variable first and written as
 
 With a servo gain of 1, OUT stood 16 mV off VDD/2 in one mismatch sample at
 ff_cold, where the open-loop gain is lowest, and the offset measurement refused
-the point (19 of 150 offset runs gave no value). The servo gain is now 1000.
-Its time constant of 1e9 s keeps the loop open over the whole ac sweep, and the
-gain is read at the pins, so the servo does not enter the figures.
+the point (19 of 150 offset runs gave no value). The servo gain was raised to
+1000, and in the ac bench its time constant of 1e9 s keeps the loop open over
+the whole sweep, so the servo does not enter the figures. The offset bench's
+servo was changed again (3.5).
 
 3.3 Duplicate vector in operating-point raw files
 -------------------------------------------------
@@ -79,11 +122,74 @@ written, and the reader fails with a clear message if the case comes back.
 3.4 A late release gave no figure
 ---------------------------------
 
-The planted fault late_output_release first produced no wake-up figure,
+The planted fault late_output_release (now replaced, 3.7) first produced no
+wake-up figure,
 because the measurement refused a run that ended outside its band, and the
 sign-off does not count a run without a figure as a caught fault. A signal that
 ends outside its band now gives the run's length after EN (30 us) as a lower
 bound, flagged on stderr, which fails the 10 us row.
+
+3.5 Offset bench with no operating point
+----------------------------------------
+
+The 300-sample offset run at ss_cold lost 85 samples, and 14 after the split
+into drawn units, all at VDD - 0.3 V: ngspice found no operating point by gmin
+or source stepping, fell back to a transient operating point, and the 1 GOhm,
+1 F servo low-pass could not settle in it.
+
+Attempt 1. A raised iteration limit mended 61 of the 85.
+
+Attempt 2. A common-mode sweep from 0.3 V to VDD - 0.3 V converged for every
+failed sample, but needed gmin stepping at every point and took seven times
+as long as three operating points.
+
+Attempt 3. The inputs are driven from the servo error directly, with a gain
+of 10 and no low-pass (the offset bench has no ac analysis to keep open). All
+31 samples that had failed in either form gave figures, but the repeated
+300-sample run lost 11 others at VDD/2.
+
+Attempt 4, kept. A nodeset puts OUT at VDD/2 to start Newton, and a point
+that still lands more than 5 mV off VDD/2 is solved again with a servo gain
+of 3, 30 and 1 in turn. The 7 samples of 300 that attempt 3 and the nodeset
+still lost on the extraction each gave a figure at the first retry (SIBRAIL
+corners and mismatch record, section 2.4).
+
+3.6 Block decks without the kit's compatibility mode
+----------------------------------------------------
+
+A block deck run by ``make block`` gave a false offset of 207 mV, and scratch
+copies of offset runs gave mismatch samples whose offsets differed by up to
+5 mV from the same samples in signoff's runs. Both lacked ``set
+ngbehavior=hsa``, the HSPICE compatibility mode in which signoff runs every
+deck on the kit's models. ``make block`` writes a ``.spiceinit`` with it beside every
+block run, and figures are only taken from runs that have it.
+
+3.7 Planted faults that no longer reached the simulated circuit
+---------------------------------------------------------------
+
+Once the rows ran on the extraction of the drawn amplifier, the two planted
+circuit faults, which patched only the schematic (NMOS pair drains crossed in
+the input stage, ENI delay capacitor a hundred times too large), left the
+simulated netlist unchanged, and the signoff run caught neither. They were
+replaced by slips made in the schematic and the layout script alike, so that
+LVS still matches and the extraction carries the fault: TOP1 and TOP2 crossed
+between the input stage and the fold in the top cell (crossed_top_nets, buffer
+error 2789 mV at tt), and the ENI delay's pull-down drawn with L=4 instead of
+L=16 (short_release_sink, wake-up 30 us, a lower bound, at ff_hot). The
+capacitor could not serve: drawn a hundred times larger it would not fit the
+bias block's row.
+
+3.8 An ac step whose operating point Newton missed
+--------------------------------------------------
+
+With the ac bench's mismatch row run at tt by ``make``, one of 101 common-mode
+steps of sample 4 (3.0 V) ended in ngspice's transient fallback, and its
+response was 0.017 at 0.1 Hz, which the measurement refuses. Each ac step now
+checks its gain at 0.1 Hz and, under 10, is solved again with a servo gain of
+300 and then 3000, which sends Newton along another path; the servo's 1e9 s
+time constant keeps it out of the response whatever its gain. Sample 4 then
+gave a figure at the first retry. ``make`` leaves the mismatch row out, since
+it belongs to ss_hot.
 
 4. Stretch rows
 ===============
@@ -98,6 +204,12 @@ gives 78.1 dB at ff_hot, 3.0 V, 76.9 dB at ff_hot, 5.5 V and 86.0 dB at ss_hot,
 minimum-length driver have the lowest intrinsic gain at 125 C. The row is a
 stretch row and gates nothing.
 
+Attempt 2. The longer top cascodes of 2.4 (W=40 L=2, bodies on their
+sources) raised the gain: on the extraction the signoff run gives 79.5 dB at
+ff_hot, 5.5 V, 83.7 dB at ff_hot, 3.0 V and 90.1 dB at ss_hot, 5.5 V. What
+remains at ff_hot is the OUT1-side cascode near the edge of saturation (2.4)
+and the minimum-length driver.
+
 4.2 Bandwidth ratio over 1.2 at the slow corners
 ------------------------------------------------
 
@@ -105,3 +217,26 @@ The signoff run gives 1.20 at ss_cold and 1.22 at ss_hot, both at 3.0 V,
 against the stretch limit of 1.2 (the binding limit is 1.4). The peaks sit in
 the transitions, where the fading pair and the boosted pair briefly conduct
 together (see the tail sweep in the README). No attempt has been made yet.
+On the extraction the signoff run gives 1.198 at ss_cold, 1.237 at ss_hot and
+1.223 at ff_hot, all at 3.0 V.
+
+5. Layout
+=========
+
+5.1 Latch-up taps in tall rows
+------------------------------
+
+The first drawn blocks passed KLayout's deck and failed Magic's full rules on
+LU.2 and LU.3: Magic wants a tap within 15 um of every diffusion, and rows of
+devices 40 um tall with a ring only round the outside left their middles too
+far away. Tap strips and columns inside the rows mend it, and every block is
+clean in both decks (``signoff run signoff/sibrail_layout.toml``).
+
+5.2 Box coordinates rounded to whole micrometres
+------------------------------------------------
+
+In the klayout module 0.30.12, ``db.DBox(box)`` given another ``DBox`` rounded
+its coordinates to whole micrometres, which moved wires off their vias by up
+to 0.5 um. The scripts copy a box by its four coordinates instead
+(``devices.span``).
+

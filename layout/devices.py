@@ -5,6 +5,7 @@
 # drawn terminals as db.DBox in that cell's coordinates. Dimensions must sit
 # on the 5 nm grid; an off-grid value raises ValueError.
 
+import os
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -478,3 +479,78 @@ def _mcon_join(cell, li, heads, width):
                  db.Box(li.right - width, li.bottom, li.right, li.top)):
         columns.append(_mcon_column(cell, head))
     return rect(cell, "met1", columns[0] + columns[1])
+
+
+# ---------------------------------------------------------------- wiring in um
+# Helpers for the block and top scripts: coordinates in um, snapped to the
+# 5 nm grid and given in either order.
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def dbox(x1, y1, x2, y2):
+    """A snapped db.DBox from two corners in either order."""
+    return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def wire(cell, layer, x1, y1, x2, y2):
+    """A snapped rectangle on a named layer; returns it as db.DBox."""
+    area = dbox(x1, y1, x2, y2)
+    return draw(cell, layer, area.left, area.bottom, area.right, area.top)
+
+
+def via(cell, x1, y1, x2, y2, bottom="met1", top="met2"):
+    """A via stack over a snapped rectangle."""
+    return via_stack(cell, dbox(x1, y1, x2, y2), bottom, top)
+
+
+def track(cell, x1, x2, y, width, layer="met2"):
+    """Horizontal wire centred on y."""
+    return wire(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def column(cell, x, y1, y2, width, layer):
+    """Vertical wire centred on x."""
+    return wire(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def strip_via(cell, strip, y, width=0.8):
+    """met1 to met2 via on a source or drain strip, centred on track y."""
+    via(cell, strip.left, y - width / 2, strip.right, y + width / 2)
+
+
+def grow(box, left=0, bottom=0, right=0, top=0):
+    return db.DBox(snap(box.left - left), snap(box.bottom - bottom), snap(box.right + right), snap(box.top + top))
+
+
+def span(devices):
+    """The box round a list of drawn devices."""
+    first = devices[0].bbox
+    box = db.DBox(first.left, first.bottom, first.right, first.top)
+    for device in devices[1:]:
+        box += device.bbox
+    return box
+
+
+def pad(cell, x, y, size, net):
+    """Port pad on met3 with its lower left at (x, y), stacked down to met2."""
+    box = dbox(x, y, x + size, y + size)
+    via_stack(cell, box, "met2", "met3")
+    label(cell, "met3", box, net)
+    return box
+
+
+def write(layout, cell, path):
+    """Write cell and its subcells to path, and print its size and met3 ports."""
+    box = cell.dbbox()
+    print(f"{cell.name}  {box.width():.3f} x {box.height():.3f} um  {box.area():.1f} um2")
+    for shape in cell.shapes(layout.layer(*TEXT_LAYERS["met3"])).each():
+        text = shape.dtext
+        print(f"  {text.string:6s} {text.x:9.3f} {text.y:9.3f}  met3")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)

@@ -1,5 +1,5 @@
 # ============================================================================
-# plots.py  small PNG curves for the README
+# plots.py  small PNG curves and the layout picture for the README
 # ============================================================================
 
 import argparse
@@ -83,9 +83,68 @@ def bandwidth(output, runs):
     figure.savefig(output)
 
 
+# ---------------------------------------------------------------- layout
+
+LAYOUT_LAYERS = [    # GDS layer, datatype, colour, opacity, name
+    (64, 18, "#c8a2c8", 0.35, "deep n-well"),
+    (64, 20, "#9ccc65", 0.35, "n-well"),
+    (65, 20, "#2e7d32", 0.8, "diffusion"),
+    (66, 20, "#d32f2f", 0.8, "poly"),
+    (68, 20, "#1e88e5", 0.35, "met1"),
+    (69, 20, "#8e24aa", 0.3, "met2"),
+    (70, 20, "#00897b", 0.3, "met3"),
+    (71, 20, "#f9a825", 0.35, "met4"),
+    (89, 44, "#5d4037", 0.5, "MIM"),
+]
+
+
+def layout(output, runs):
+    """The drawn cell, a few layers, merged, with the block outlines."""
+    import klayout.db as db
+    from matplotlib.collections import PolyCollection
+    from matplotlib.patches import Patch, Rectangle
+
+    if len(runs) != 1:
+        raise MeasureError("layout takes one CELL=GDS")
+    name, path = runs[0]
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: GDS not found")
+    library = db.Layout()
+    library.read(path)
+    cell = library.cell(name)
+    if cell is None:
+        raise MeasureError(f"{path}: no cell {name}")
+    pyplot = _pyplot()
+    box = cell.dbbox()
+    figure, axes = pyplot.subplots(figsize=(6.4, 6.4 * box.height() / box.width() + 0.6), dpi=100)
+    handles = []
+    for number, datatype, colour, alpha, label in LAYOUT_LAYERS:
+        region = db.Region(cell.begin_shapes_rec(library.layer(number, datatype))).merged()
+        # keyhole polygons, so that rings and other holed shapes fill right
+        shapes = [[(point.x * library.dbu, point.y * library.dbu)
+                   for point in polygon.to_simple_polygon().each_point()]
+                  for polygon in region.each()]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+            handles.append(Patch(facecolor=colour, alpha=alpha, label=label))
+    for instance in cell.each_inst():
+        frame = instance.dbbox()
+        axes.add_patch(Rectangle((frame.left, frame.bottom), frame.width(), frame.height(),
+                                 fill=False, edgecolor="black", linewidth=0.6))
+        axes.text(frame.left + 1, frame.top - 1, instance.cell.name.replace("sibrail_", ""),
+                  fontsize=7, va="top")
+    axes.set_xlim(box.left, box.right)
+    axes.set_ylim(box.bottom, box.top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.legend(handles=handles, fontsize=6, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.12))
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.plots")
-    parser.add_argument("kind", choices=["tail", "bandwidth"])
+    parser.add_argument("kind", choices=["tail", "bandwidth", "layout"])
     parser.add_argument("output")
     parser.add_argument("runs", nargs="+", metavar="LABEL=FILE")
     args = parser.parse_args(argv)
@@ -93,7 +152,7 @@ def main(argv=None):
     if any(len(run) != 2 for run in runs):
         parser.error("each run is LABEL=FILE")
     try:
-        {"tail": tail, "bandwidth": bandwidth}[args.kind](Path(args.output), runs)
+        {"tail": tail, "bandwidth": bandwidth, "layout": layout}[args.kind](Path(args.output), runs)
     except MeasureError as error:
         print(f"measure.plots: {error}", file=sys.stderr)
         return 1

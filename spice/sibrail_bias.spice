@@ -32,14 +32,23 @@ xnm4     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=
 xnm5     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- VBP and VBN
-* Unit density and length (8 uA per W=30 L=9) at 10 uA
-xpd      VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=37.5  l=9    ad=10.88 as=10.88 pd=75.58 ps=75.58
-* Copy of the VBP diode, 10 uA into the VBN diode
-xpm      NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=37.5  l=9    ad=10.88 as=10.88 pd=75.58 ps=75.58
+* Unit density and length (8 uA per W=30 L=9) at 10 uA, three W=12.5 units
+* interdigitated with those of its copy
+xpd1     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+xpd2     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+xpd3     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+* Copy of the VBP diode, 10 uA into the VBN diode, three units as the diode
+xpm1     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+xpm2     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+xpm3     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
 * Fold cascode density and length (W=160 L=2 for 40 uA) at 10 uA, body on
 * its source as there. The cascode holds the copy at the fold top drop,
-* which avoids a 6 % rise of the VBN current from 3 V to 5.5 V.
-xpmc     VBN   VBPC  NF    NF   sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6  as=11.6  pd=80.58 ps=80.58
+* which avoids a 6 % rise of the VBN current from 3 V to 5.5 V. Four W=10
+* units in one n-well on NF.
+xpmc1    VBN   VBPC  NF    NF   sky130_fd_pr__pfet_g5v0d10v5  w=10    l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xpmc2    VBN   VBPC  NF    NF   sky130_fd_pr__pfet_g5v0d10v5  w=10    l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xpmc3    VBN   VBPC  NF    NF   sky130_fd_pr__pfet_g5v0d10v5  w=10    l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xpmc4    VBN   VBPC  NF    NF   sky130_fd_pr__pfet_g5v0d10v5  w=10    l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
 * Unit density and length (8 uA per W=12 L=6) at 10 uA. Nine times the first
 * area, as the input stage's feeds it masters, for mismatch.
 xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=15    l=6    ad=4.35  as=4.35  pd=30.58 ps=30.58

@@ -41,14 +41,25 @@ xpt2 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 xpt3 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpt4 TP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xprd RP RP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* Sense tail of one unit, and its own diode of four units, each W=120 L=3:
-* the tail unit's density at nine times its area, because the 1:3 boost
-* subtraction multiplies their mismatch three to four times in mid-range.
-xpst SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xpsd1 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xpsd2 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xpsd3 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xpsd4 GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* Sense tail of one unit, and its own diode of four units, each W=120 L=3
+* (three W=40 units): the tail unit's density at nine times its area, because
+* the 1:3 boost subtraction multiplies their mismatch three to four times in
+* mid-range.
+xpsta SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpstb SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpstc SP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd1a GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd1b GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd1c GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd2a GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd2b GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd2c GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd3a GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd3b GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd3c GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd4a GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd4b GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpsd4c GP GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---------------------------------------------------------------- NMOS tails
 * Unit W=14 L=1, the mirror image of the PMOS tails
@@ -57,12 +68,18 @@ xnt2 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.5
 xnt3 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xnt4 TN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xnrd RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* Sense tail and its diode, W=42 L=3, nine times the unit's area at its density
-xnst SN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xnsd1 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xnsd2 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xnsd3 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xnsd4 GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=3 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* Sense tail and its diode, W=42 L=3 (two W=21 units), nine times the unit's
+* area at its density
+xnsta SN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnstb SN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd1a GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd1b GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd2a GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd2b GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd3a GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd3b GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd4a GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xnsd4b GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * ---------------------------------------------------------------- references
 * It = 8 uA into each tail reference, a full bias unit. The NMOS feeds are

@@ -5,14 +5,23 @@
 .subckt sibrail_output OUT1 OUT VBN ENI VDD VSS
 
 * ---------------------------------------------------------------- driver
-* Minimum length to keep C1 small, W for about 1.2 mS at 120 uA
-xpd OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* Minimum length to keep C1 small, W for about 1.2 mS at 120 uA, drawn
+* as five W=20 units
+xpda OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdb OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdc OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdd OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpde OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- sink
-* 15 bias units (120 uA) as one device, its source switched by ENI. The
-* switch sits below the sink because an NMOS at OUT would turn off near VDD.
-xns OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xne NS  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 15 bias units (120 uA) as one device of three W=20 units, its source
+* switched by ENI (two W=20 units). The switch sits below the sink because
+* an NMOS at OUT would turn off near VDD.
+xnsa OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsb OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsc OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnea NS  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xneb NS  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- clamp
 * Holds OUT1 at VDD, so the driver is off, while ENI is low

@@ -1,0 +1,304 @@
+# ============================================================================
+# sibrail_bias.py  bias generator block layout
+# ============================================================================
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dv
+from devices import snap
+
+
+# ---------------------------------------------------------------- rows
+# name, W, L, drain, gate, source
+IBIAS_ROW = [
+    ("dummy",   2,     8,    "VSS",   "VSS",   "VSS"),
+    ("xnm1",    2,     8,    "VBP",   "IBIAS", "VSS"),
+    ("xnm2",    2,     8,    "VBP",   "IBIAS", "VSS"),
+    ("xpcs",    3,     8,    "VBPC",  "IBIAS", "VSS"),
+    ("xnm3",    2,     8,    "VBP",   "IBIAS", "VSS"),
+    ("xnin",    2,     8,    "IBIAS", "IBIAS", "VSS"),
+    ("xnm4",    2,     8,    "VBP",   "IBIAS", "VSS"),
+    ("xcmp_n",  2,     16,   "CMP",   "IBIAS", "VSS"),
+    ("xnm5",    2,     8,    "VBP",   "IBIAS", "VSS"),
+    ("dummy",   2,     8,    "VSS",   "VSS",   "VSS"),
+]
+CAP_ROW = [
+    ("xccmp",   10,    10,   "VSS",   "CMP",   "VSS"),
+]
+LOGIC_N_ROW = [
+    ("xien_n",  1,     0.5,  "ENB",   "EN",    "VSS"),
+    ("xiena_n", 1,     0.5,  "ENA",   "ENB",   "VSS"),
+    ("xsib",    2,     0.5,  "IBIAS", "ENB",   "VSS"),
+    ("xsbn",    2,     0.5,  "VBN",   "ENB",   "VSS"),
+    ("xsbnc",   2,     0.5,  "VBNC",  "ENB",   "VSS"),
+    ("xscmp",   1,     0.5,  "CMP",   "ENB",   "VSS"),
+    ("xcmp1_n", 1,     10,   "CMP1",  "CMP",   "VSS"),
+    ("xcmp2_n", 1,     4,    "CMP2",  "CMP1",  "VSS"),
+    ("xcmp3_n", 1,     0.5,  "CMP3",  "CMP2",  "VSS"),
+    ("xeni_n",  2,     0.5,  "ENI",   "CMP3",  "VSS"),
+]
+NCG_ROW = [
+    ("xncd",    4.725, 11.5, "NCG",   "NCG",   "VSS"),
+]
+VBN_ROW = [
+    ("xnd",     15,    6,    "VBN",   "VBN",   "VSS"),
+]
+CASCODE_ROW = [
+    ("xpmc1",   10,    2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc2",   10,    2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc3",   10,    2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc4",   10,    2,    "VBN",   "VBPC",  "NF"),
+]
+NCF_ROW = [
+    ("xncc",    12,    2,    "VBNC",  "VBPC",  "NCF"),
+]
+VBP_ROW = [
+    ("dummy",   12.5,  9,    "VDD",   "VDD",   "VDD"),
+    ("xpd1",    12.5,  9,    "VBP",   "VBP",   "VDD"),
+    ("xpm1",    12.5,  9,    "NF",    "VBP",   "VDD"),
+    ("xncs",    11.25, 9,    "NCF",   "VBP",   "VDD"),
+    ("xpd2",    12.5,  9,    "VBP",   "VBP",   "VDD"),
+    ("xpm2",    12.5,  9,    "NF",    "VBP",   "VDD"),
+    ("xcmp_p",  7.5,   9,    "CMP",   "VBP",   "VDD"),
+    ("xpm3",    12.5,  9,    "NF",    "VBP",   "VDD"),
+    ("xpd3",    12.5,  9,    "VBP",   "VBP",   "VDD"),
+    ("dummy",   12.5,  9,    "VDD",   "VDD",   "VDD"),
+]
+LOGIC_P_ROW = [
+    ("xpcd",    2,     4.5,  "VBPC",  "VBPC",  "VDD"),
+    ("xsbpc",   2,     0.5,  "VBPC",  "ENA",   "VDD"),
+    ("xsbp",    2,     0.5,  "VBP",   "ENA",   "VDD"),
+    ("xiena_p", 2,     0.5,  "ENA",   "ENB",   "VDD"),
+    ("xien_p",  2,     0.5,  "ENB",   "EN",    "VDD"),
+    ("xcmp1_p", 2,     10,   "CMP1",  "CMP",   "VDD"),
+    ("xcmp2_p", 2,     4,    "CMP2",  "CMP1",  "VDD"),
+    ("xlat",    1,     2,    "CMP",   "CMP3",  "VDD"),
+    ("xcmp3_p", 2,     0.5,  "CMP3",  "CMP2",  "VDD"),
+    ("xeni_p",  4,     0.5,  "ENI",   "CMP3",  "VDD"),
+]
+
+# Channel tracks, top first. Nets of the top rows take the upper tracks, so
+# that their lines seldom pass beside those of the bottom rows.
+TRACKS = ["NF", "NCF", "VBN", "VBNC", "VBPC", "VBP", "CMP", "ENA", "ENB",
+          "EN", "CMP1", "CMP2", "CMP3", "ENI", "NCG", "IBIAS"]
+
+# ---------------------------------------------------------------- spacing (um)
+PITCH         = 0.7      # channel track pitch
+CHANNEL_GAP   = 0.6      # row or ring metal to the nearest track
+TOP_START     = -20.0    # diffusion x of the VBN diode
+GROUP_GAP     = 1.0      # between device groups in the substrate
+WELL_GAP      = 2.0      # n-wells on different nets
+WELL_TO_NDIFF = 1.0      # n-well to an NMOS outline
+WELL_TO_GUARD = 1.0      # n-well to the guard ring
+WELL_OVERHEAD = 1.04     # device outline to n-well edge inside a tap ring
+RING_DROP     = 1.54     # top diffusion to the bottom of its ring metal
+RES_CLEAR     = 0.6      # resistor implant to the guard ring
+RES_SEGMENTS  = 10
+RES_GAP       = 0.6
+
+# The EN pad sits in this gap. Its width also sets the offset of the logic
+# rows, which keeps their channel lines apart: check met2 after changing it.
+PAD_GAP       = 3.2
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+def centre(shape):
+    return snap((shape.left + shape.right) / 2), snap((shape.bottom + shape.top) / 2)
+
+
+def via(cell, x, y):
+    dv.via_stack(cell, box(x - 0.16, y - 0.16, x + 0.16, y + 0.16), "met1", "met2")
+
+
+def line(cell, x, y1, y2):
+    low, high = sorted((y1, y2))
+    dv.draw(cell, "met2", snap(x - 0.1), snap(low - 0.1), snap(x + 0.1), snap(high + 0.1))
+
+
+# ---------------------------------------------------------------- placement
+def row(cell, x, y, specs, kind, gate):
+    """Abutting single-finger devices with their diffusion bottoms at y."""
+    placed = []
+    for name, w, l, drain, gate_net, source in specs:
+        device = dv.mos(cell, snap(x), y, kind, w, l, gate=gate)
+        placed.append((name, device, drain, gate_net, source))
+        x = device.diff.right + 0.4
+    return placed
+
+
+def find(placed, name):
+    return next(device for label, device, *_ in placed if label == name)
+
+
+def outline(placed):
+    area = db.DBox()
+    for _, device, *_ in placed:
+        area += device.bbox
+    return area
+
+
+def right_of(area, gap):
+    """Diffusion x of a device whose outline starts gap past area."""
+    return snap(area.right + gap + 0.2)
+
+
+# ---------------------------------------------------------------- wiring
+def hook(cell, placed, body, rail_y, drops):
+    """Strap body terminals to the ring side at rail_y, list the others as drops."""
+    for _, device, drain, gate, source in placed:
+        up = rail_y > device.diff.top
+        bar = device.gates[0]
+
+        # dummy gate onto both strips
+        if gate == body:
+            if up:
+                dv.draw(cell, "met1", device.diff.left, bar.bottom, device.diff.right,
+                        snap(device.diff.bottom + 0.3))
+            else:
+                dv.draw(cell, "met1", device.diff.left, snap(device.diff.top - 0.3),
+                        device.diff.right, bar.top)
+        else:
+            # Short gates land 50 nm toward the source, so that the gate line
+            # clears the drain via by the met2 space.
+            x, y = centre(bar)
+            if device.l < 1:
+                x = snap(x - 0.05)
+            drops.append((gate, x, y))
+
+        for strip, net in zip(device.strips, (source, drain)):
+            if net != body:
+                drops.append((net, *centre(strip)))
+            elif up:
+                dv.draw(cell, "met1", strip.left, snap(strip.top - 0.1), strip.right, snap(rail_y + 0.1))
+            else:
+                dv.draw(cell, "met1", strip.left, snap(rail_y - 0.1), strip.right, snap(strip.bottom + 0.1))
+
+
+def pad(cell, x, y, size, net):
+    area = box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    dv.via_stack(cell, area, "met2", "met3")
+    dv.label(cell, "met3", area, net)
+    return area
+
+
+# ---------------------------------------------------------------- block
+def draw(layout):
+    cell = layout.create_cell("sibrail_bias")
+
+    # substrate rows along the bottom
+    ibias = row(cell, 0, 0, IBIAS_ROW, "nfet", "top")
+    x = right_of(outline(ibias), GROUP_GAP)
+    capacitor = row(cell, x, 0, CAP_ROW, "nfet", "top")
+    en_x = snap(outline(capacitor).right + PAD_GAP / 2)
+    x = right_of(outline(capacitor), PAD_GAP)
+    logic_n = row(cell, x, 0, LOGIC_N_ROW, "nfet", "top")
+    bottom = ibias + capacitor + logic_n
+
+    # channel
+    low = max(device.gates[0].top for _, device, *_ in bottom) + CHANNEL_GAP + 0.16
+    track_y = {net: snap(low + (len(TRACKS) - 1 - i) * PITCH) for i, net in enumerate(TRACKS)}
+    y = snap(track_y[TRACKS[0]] + 0.16 + CHANNEL_GAP + RING_DROP)
+
+    # rows along the top
+    vbn = row(cell, TOP_START, y, VBN_ROW, "nfet", "bottom")
+    x = right_of(outline(vbn), WELL_TO_NDIFF + WELL_OVERHEAD)
+    cascode = row(cell, x, y, CASCODE_ROW, "pfet", "bottom")
+    x = right_of(outline(cascode), 2 * WELL_OVERHEAD + WELL_GAP)
+    ncf = row(cell, x, y, NCF_ROW, "pfet", "bottom")
+    x = right_of(outline(ncf), 2 * WELL_OVERHEAD + WELL_GAP)
+    mirror = row(cell, x, y, VBP_ROW, "pfet", "bottom")
+    x = right_of(outline(mirror), GROUP_GAP)
+    logic_p = row(cell, x, y, LOGIC_P_ROW, "pfet", "bottom")
+
+    # wells
+    cascode_well = dv.tap_ring(cell, outline(cascode), "n")
+    ncf_well = dv.tap_ring(cell, outline(ncf), "n")
+    vdd_well = dv.tap_ring(cell, outline(mirror + logic_p), "n")
+
+    # VBNC resistor, heads level with the ring metal
+    x = snap(vdd_well.extent.right + WELL_GAP + 0.4)
+    resistor = dv.res_high_po(cell, x, snap(y - RING_DROP + 2.08), 0.35, 120, RES_SEGMENTS, RES_GAP)
+
+    # NCG diode under the resistor
+    ncg = row(cell, snap(resistor["extent"].left + 0.2), 0, NCG_ROW, "nfet", "top")
+    bottom += ncg
+
+    # guard ring
+    inner = db.DBox()
+    for _, device, *_ in bottom + vbn:
+        inner += device.bbox.enlarged(0.3, 0.3)
+    for well in (cascode_well, ncf_well, vdd_well):
+        inner += well.extent.enlarged(WELL_TO_GUARD, WELL_TO_GUARD)
+    inner += resistor["extent"].enlarged(RES_CLEAR, RES_CLEAR)
+    guard = dv.tap_ring(cell, box(inner.left, inner.bottom, inner.right, inner.top), "p", gap=0)
+    edge = guard.extent
+
+    # sources to rings, other terminals to the channel
+    drops = []
+    hook(cell, bottom, "VSS", guard.sides["bottom"].top, drops)
+    hook(cell, vbn, "VSS", guard.sides["top"].bottom, drops)
+    hook(cell, cascode, "NF", cascode_well.sides["top"].bottom, drops)
+    hook(cell, ncf, "NCF", ncf_well.sides["top"].bottom, drops)
+    hook(cell, mirror + logic_p, "VDD", vdd_well.sides["top"].bottom, drops)
+    for net, well in (("NF", cascode_well), ("NCF", ncf_well)):
+        drops.append((net, centre(well.sides["left"])[0], centre(well.sides["bottom"])[1]))
+    drops.append(("VBNC", *centre(resistor["ends"][0])))
+    drops.append(("NCG", *centre(resistor["ends"][1])))
+
+    landings = {}
+    for net, x, y in drops:
+        via(cell, x, y)
+        line(cell, x, y, track_y[net])
+        via(cell, x, track_y[net])
+        landings.setdefault(net, []).append(x)
+
+    # signal pads
+    top_y = snap(edge.top - 1.5)
+    bottom_y = snap(edge.bottom + 1.5)
+    risers = [
+        ("VBN",   find(vbn, "xnd"),         top_y),
+        ("VBNC",  find(ncf, "xncc"),        top_y),
+        ("VBP",   find(mirror, "xpd2"),     top_y),
+        ("VBPC",  find(logic_p, "xpcd"),    top_y),
+        ("ENI",   find(logic_p, "xeni_p"),  top_y),
+        ("IBIAS", find(ibias, "xnin"),      bottom_y),
+    ]
+    for net, device, y in risers:
+        x, start = centre(device.drains[0])
+        line(cell, x, start, y)
+        pad(cell, x, y, 2.0, net)
+    via(cell, en_x, track_y["EN"])
+    line(cell, en_x, track_y["EN"], bottom_y)
+    landings["EN"].append(en_x)
+    pad(cell, en_x, bottom_y, 2.0, "EN")
+
+    # tracks, close landings of one net joined on met2 as well
+    for net, xs in landings.items():
+        y = track_y[net]
+        xs = sorted(xs)
+        dv.draw(cell, "met1", snap(xs[0] - 0.16), snap(y - 0.16), snap(xs[-1] + 0.16), snap(y + 0.16))
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.8:
+                dv.draw(cell, "met2", left, snap(y - 0.16), right, snap(y + 0.16))
+
+    # supply pads
+    side = guard.sides["bottom"]
+    x = snap(find(ibias, "dummy").diff.left + 2.0)
+    area = pad(cell, x, snap(edge.bottom + 2.0), 3.0, "VSS")
+    dv.via_stack(cell, box(area.left, side.bottom, area.right, side.top), "met1", "met2")
+    side = vdd_well.sides["top"]
+    x = snap((find(mirror, "xcmp_p").diff.left + find(mirror, "xpm3").diff.right) / 2)
+    area = pad(cell, x, snap(edge.top - 2.0), 3.0, "VDD")
+    dv.draw(cell, "met2", area.left, side.bottom, area.right, area.top)
+    dv.via_stack(cell, box(area.left, side.bottom, area.right, side.top), "met1", "met2")
+
+    # origin at the lower left corner
+    corner = cell.bbox()
+    cell.transform(db.Trans(-corner.left, -corner.bottom))
+    return cell

@@ -4,8 +4,9 @@ SIBRAIL is a rail-to-rail-input operational amplifier hard macro for low-voltage
 mixed-signal chips in SKY130, built from the PDK's 5 V g5v0d10v5 devices. It
 runs from 3.0 V to 5.5 V and -40 C to 125 C, accepts a common mode from 0 V to
 VDD with a near-constant unity-gain bandwidth, and has a power-down input with
-a specified wake-up. The circuit is first-cut transistors, simulated as a
-schematic. It is not drawn yet.
+a specified wake-up. The amplifier is drawn in SKY130 by klayout.db scripts, is
+DRC clean in KLayout and Magic and LVS clean, and every locked row is met on
+its extraction at every corner. The behavioural model is not built yet.
 
 ## 1 Block diagram
 
@@ -42,36 +43,70 @@ concept follows "Operational Amplifiers part 3: rail to rail input" (figure 2).
 
 ## 2 Results
 
-The table below gives every row of the specification at the typical corner
-(3.3 V and 27 C, with the supply named where the row is taken at 3.0 V and
-5.5 V), from `make`, and the worst corner from `signoff run
-signoff/sibrail.toml` over the five corners. All figures are from the
-schematic, with estimated wire loads. None is from an extracted layout or from
-the model.
+The table gives every row of the specification at the typical corner (3.3 V
+and 27 C, with the supply named where the row is taken at 3.0 V and 5.5 V) and
+at the worst of the five corners. The extracted columns come from `signoff run
+signoff/sibrail.toml`, which simulates the capacitance extraction of the drawn
+amplifier (`make layout`, then Magic), and `make` prints its tt figures. The
+schematic columns come from `signoff sim signoff/sibrail.toml ac offset wakeup
+supply buffer startup --schematic`, the same benches on the schematic, which
+no longer carries estimated wire loads. The mismatch samples of the two
+netlists are different draws. No figure is from the model.
 
-| row | limit | tt (schematic) | worst corner (schematic) |
-|---|---|---|---|
-| ugb_min | at least 3 MHz | 5.93 MHz at 3.0 V, 5.61 MHz at 5.5 V | 4.16 MHz, ss_hot 3.0 V |
-| ugb_ratio | at most 1.4 | 1.115 at 3.0 V | 1.217, ss_hot 3.0 V |
-| phase_margin | at least 55 deg | 70.8 deg at 3.0 V, 71.2 deg at 5.5 V | 61.2 deg, ff_hot 3.0 V |
-| offset_low, sigma of 30 | at most 3 mV | 2.45 mV | 2.54 mV, ss_cold |
-| offset_mid, sigma of 30 | at most 3 mV | 2.08 mV | 2.41 mV, ff_hot |
-| offset_high, sigma of 30 | at most 3 mV | 2.10 mV | 2.24 mV, ss_hot |
-| wakeup | at most 10 us | 1.83 us | 2.14 us, ff_hot |
-| idd | at most 400 uA | 263 uA | (tt only) |
-| ipd, 5.5 V and 125 C | at most 1 uA | 0.0074 uA | 0.015 uA, ff |
-| buffer_tt, buffer | at most 5 mV | 0.59 mV | 3.30 mV, ff_hot |
-| model_ugb | at most 10 % | not built | not built |
-| aol_stretch (stretch) | at least 90 dB | 92.8 dB at 3.0 V | 76.9 dB, ff_hot 5.5 V (missed) |
-| ugb_ratio_stretch (stretch) | at most 1.2 | 1.115 | 1.217, ss_hot 3.0 V (missed) |
+| row | limit | tt, schematic | tt, extracted | worst, schematic | worst, extracted |
+|---|---|---|---|---|---|
+| ugb_min | at least 3 MHz | 5.84 MHz at 3.0 V, 5.87 MHz at 5.5 V | 5.68 MHz at 3.0 V, 5.66 MHz at 5.5 V | 4.06 MHz, ss_hot 3.0 V | 3.92 MHz, ss_hot 3.0 V |
+| ugb_ratio | at most 1.4 | 1.120 at 3.0 V | 1.110 at 3.0 V | 1.235, ss_hot 3.0 V | 1.237, ss_hot 3.0 V |
+| phase_margin | at least 55 deg | 67.0 deg at 3.0 V, 68.2 deg at 5.5 V | 67.3 deg at 3.0 V, 67.1 deg at 5.5 V | 59.4 deg, ff_hot 5.5 V | 58.5 deg, ff_hot 5.5 V |
+| offset_low, sigma of 30 | at most 3 mV | 2.39 mV | 2.12 mV | 2.48 mV, ss_cold | 2.17 mV, ss_cold |
+| offset_mid, sigma of 30 | at most 3 mV | 2.13 mV | 1.74 mV | 2.13 mV, tt | 1.78 mV, ss_hot |
+| offset_high, sigma of 30 | at most 3 mV | 1.76 mV | 1.79 mV | 1.88 mV, ss_hot | 1.90 mV, ss_hot |
+| wakeup | at most 10 us | 1.73 us | 1.90 us | 2.06 us, ff_hot | 2.23 us, ff_hot |
+| idd | at most 400 uA | 261 uA | 261 uA | (tt only) | (tt only) |
+| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | 0.015 uA | 0.018 uA, ff | 0.017 uA, ff |
+| buffer_tt, buffer | at most 5 mV | 0.45 mV | 0.43 mV | 1.83 mV, ff_hot | 1.66 mV, ff_hot |
+| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | 1.275, ss_hot 3.0 V | 1.284, ss_hot 3.0 V |
+| startup (own) | at most 10 us | 1.72 us | 1.86 us | 2.06 us, ff_hot | 2.13 us, ff_hot |
+| model_ugb | at most 10 % | not built | not built | not built | not built |
+| aol_stretch (stretch) | at least 90 dB | 98.3 dB at 5.5 V | 99.2 dB at 3.0 V | 79.5 dB, ff_hot 5.5 V (missed) | 79.5 dB, ff_hot 5.5 V (missed) |
+| ugb_ratio_stretch (stretch) | at most 1.2 | 1.120 | 1.110 | 1.235, ss_hot 3.0 V (missed) | 1.237, ss_hot 3.0 V (missed) |
 
-The bandwidth and phase margin against common mode at tt, from the ac bench of
-`make`:
+The drawn amplifier is 372.1 um by 199.9 um (74,400 um2): the input stage
+142.9 by 121.7 um, the fold 135.8 by 91.3 um, the bias block 184.0 by 42.0 um
+and the output stage 57.4 by 55.7 um, placed as the architecture's floorplan
+says, with a channel of met3 rails between the bias block and the upper row.
+`signoff run signoff/sibrail_layout.toml` checks each block and the whole
+amplifier for DRC (KLayout and Magic) and LVS, extracts them, and holds the
+buffer row on the amplifier alone at tt, ss_cold and ff_hot; its planted
+layout fault, one MIM unit of Cc left off CZ, fails LVS.
+
+The wire capacitance that the extraction puts on the nets that set the rows,
+beside the estimates that the schematic carried before the layout (Magic,
+`signoff extract signoff/sibrail_layout.toml sibrail`, sum of the wire
+capacitors on each net):
+
+| net | estimate | extracted |
+|---|---|---|
+| OUT1 | 15 fF | 63 fF |
+| Y1 | (in the fold's devices) | 105 fF |
+| TOP1, TOP2 | 25 fF each | 232 fF, 230 fF |
+| BOT1, BOT2 | 25 fF each | 97 fF, 99 fF |
+| INP, INN | (none) | 63 fF, 70 fF |
+
+TOP1 and TOP2 run through the fold's top-source array, which the estimate did
+not count; the extraction lowers the worst bandwidth from 4.06 to 3.92 MHz and
+the worst phase margin from 59.4 to 58.5 degrees, both at the same corners.
+
+![The drawn amplifier: blocks, wells, diffusion, poly and metals](doc/layout.png)
+
+The bandwidth and phase margin against common mode at tt, from the ac bench on
+the extraction (`signoff run signoff/sibrail.toml`; `make bandwidth-curve`
+draws the same from `make`'s run):
 
 ![Unity-gain bandwidth and phase margin against common mode](doc/ugb_vs_cm.png)
 
-The tail currents and the total gm of the input stage alone, from `make
-tail-sweep`, show the boost taking over where each main tail leaves saturation,
+The tail currents and the total gm of the input stage alone (schematic), from
+`make tail-sweep`, show the boost taking over where each main tail leaves saturation,
 at tt and at the narrowest overlap (ss, -40 C, 3.0 V):
 
 ![Tail currents and gm against common mode](doc/input_tail.png)
@@ -84,26 +119,26 @@ DECK=budget CORNER=tt` (operating point, schematic) unless another run is named.
 
 | item | budget | simulated |
 |---|---|---|
-| It, each tail in the middle of the range | 8 uA | 7.5 uA PMOS, 10.3 uA NMOS |
-| boosted tail at 0.3 V and VDD - 0.3 V | 32 uA | 33.7 uA PMOS, 33.9 uA NMOS |
-| IF, each top source | 40 uA | 39.6 uA |
-| bottom mirror at 0.3 V | 56 uA | 56.4 uA |
-| gm/ID of the input devices at It | near 10 per volt | 10.5 PMOS, 9.3 NMOS |
-| PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 39.5 uS against 47.7 uS per pair) |
-| output sink | 120 uA | 113 uA |
-| gm_out | 1.2 mS | 1.40 mS |
-| C1 at OUT1 | under 0.3 pF | 0.10 pF (device capacitances and 15 fF of wire) |
+| It, each tail in the middle of the range | 8 uA | 7.0 uA PMOS, 9.5 uA NMOS |
+| boosted tail at 0.3 V and VDD - 0.3 V | 32 uA | 33.3 uA PMOS, 33.7 uA NMOS |
+| IF, each top source | 40 uA | 39.5 uA |
+| bottom mirror at 0.3 V | 56 uA | 56.2 uA |
+| gm/ID of the input devices at It | near 10 per volt | 10.8 PMOS, 9.6 NMOS |
+| PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 38.0 uS against 45.5 uS per pair) |
+| output sink | 120 uA | 112 uA |
+| gm_out | 1.2 mS | 1.38 mS |
+| C1 at OUT1 | under 0.3 pF | 0.20 pF (device capacitances and the 63 fF of extracted OUT1 wire) |
 | Cc | 2 pF | 2.0 pF, two MIM units of 22.2 um by 22.2 um |
 | Rz | near 6 kOhm | res_high_po 1.41 um by 26 um, about 6 kOhm |
 | bias block current | 30 uA | 27.0 uA |
-| input stage current | 52 uA | 43.9 uA |
+| input stage current | 52 uA | 43.2 uA |
 | fold current | 80 uA | 79.1 uA |
-| total supply current | 282 uA | 263 uA |
-| bandwidth, middle of the range | 6.4 MHz | 6.2 MHz at 3.0 V, 5.8 MHz at 5.5 V (ac bench, `make`) |
-| phase margin, typical | 62 deg | 70.8 deg (ac bench, `make`) |
-| offset sigma at 0.3 V | 2.1 mV | 2.45 mV (offset bench, 30 samples, `make`) |
-| wake-up | 5 us | 1.83 us (wakeup bench, `make`) |
-| power-down current, 5.5 V and 125 C | 0.3 uA | 0.0074 uA (supply bench, `make`) |
+| total supply current | 282 uA | 261 uA |
+| bandwidth, middle of the range | 6.4 MHz | 5.68 MHz at 3.0 V, 5.86 MHz at 5.5 V (ac bench, `make`, extracted) |
+| phase margin, typical | 62 deg | 67.1 deg, lowest over common mode (ac bench, `make`, extracted) |
+| offset sigma at 0.3 V | 2.1 mV | 2.12 mV (offset bench, 30 samples, `make`, extracted) |
+| wake-up | 5 us | 1.90 us (wakeup bench, `make`, extracted) |
+| power-down current, 5.5 V and 125 C | 0.3 uA | 0.015 uA (supply bench, `make`, extracted) |
 
 ## 4 Set-up and use
 
@@ -114,22 +149,29 @@ make          # simulate the amplifier at tt and print its table of results
 make check    # pytest, then signoff run on each configuration in signoff/
 ```
 
-The project needs these tools on the machine: ngspice 45, the SKY130 PDK under
-`$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, GNU make, and
-`signoff`, the sign-off command that judges every row. `make` installs the
-Python packages of `requirements.txt` into `.venv`. The measurement code reads
+The project needs these tools on the machine: ngspice 45, Magic, Netgen and
+KLayout, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11
+with `venv`, GNU make, and `signoff`, the sign-off command that judges every
+row and runs DRC, LVS and extraction. `make` installs the Python packages of
+`requirements.txt` into `.venv`, among them the `klayout` module that draws the
+layout. The measurement code reads
 ngspice raw files with spicelib's `RawRead`, and wraps every way it can fail into
 one error. `.ci/run` installs what it uses and runs `make check`.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything failing stands on the pending list,
-`signoff/pending`, which `make check` prints. At present the model bench,
-the layout, the model, the crossover-distortion record, the datasheet and two
-planted faults are not built, and two stretch rows are missed.
+`signoff/pending`, which `make check` prints. At present the model and its
+bench, the crossover-distortion record, the datasheet and the planted fault
+that moves a figure of the model are not built, and two stretch rows are
+missed.
 
-Other targets are `make tail-sweep`, `make bandwidth-curve` (the two plots
-above) and `make block DECK=<deck> CORNER=<corner> [VDD=<volts>]`, which runs a
-block deck from `benches/blocks/` at one corner outside the sign-off.
+`make layout` draws the four blocks and the top cell into `build/gds/` (never
+committed); `make check` and `make` draw it first. Other targets are `make
+layout-picture` (the layout above), `make tail-sweep`, `make bandwidth-curve`
+(the two curves of section 2), `make crossings` (the corner crossings of the SIBRAIL
+corners and mismatch record) and `make block DECK=<deck>
+CORNER=<corner> [VDD=<volts>]`, which runs a block deck from `benches/blocks/`
+at one corner outside the sign-off.
 
 ## 5 Files
 
@@ -137,10 +179,11 @@ The project is laid out as follows.
 
 | path | content |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, and the top `sibrail.spice` with the wire loads |
-| `benches/` | the sign-off benches (ac, offset, wakeup, supply, buffer) and their fixture |
+| `spice/` | one hand-written subcircuit a block, with one instance a drawn unit, and the top `sibrail.spice` |
+| `layout/` | one klayout.db script a block, the top `sibrail.py`, the device-drawing functions `devices.py`, and `units.py` with the single units drawn first |
+| `benches/` | the sign-off benches (ac, offset, wakeup, startup, supply, buffer), the enable-pulse deck, their fixture, and the corner crossings |
 | `benches/blocks/` | block decks run with `make block` |
 | `measure/` | the measurement code, called by each bench after its run, and the plots |
 | `tests/` | pytest cases, with their ngspice inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and the plots |
+| `signoff/` | the configuration of the rows (`sibrail.toml`), that of the drawn cells (`sibrail_layout.toml`), the locked limits and the pending list |
+| `doc/` | design review, design failures, the corners and mismatch record, and the plots |
