@@ -34,13 +34,11 @@ while k <= steps
   * A gain under 10 at 0.1 Hz is an operating point that Newton missed
   * (the transient fallback leaves the servo unsettled): solve it again
   * with another servo gain, which sends Newton along another path.
-  if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
-    alter eerr gain = 300
-    ac dec 20 0.1 1g
-  end
-  if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
-    alter eerr gain = 3000
-    ac dec 20 0.1 1g
+  foreach gain 300 3000
+    if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
+      alter eerr gain = $gain
+      ac dec 20 0.1 1g
+    end
   end
   alter eerr gain = 1000
   let vcm = 0*frequency + common

@@ -37,17 +37,11 @@ let common = 0.3
 alter vcm dc = $&common
 alter eerr gain = 10
 op
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 3
-  op
-end
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 30
-  op
-end
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 1
-  op
+foreach gain 3 30 1
+  if abs(v(out) - v(mid)) > 5e-3
+    alter eerr gain = $gain
+    op
+  end
 end
 write op_low.raw v(inp) v(inn) v(out) v(mid)
 
@@ -55,17 +49,11 @@ let common = supply/2
 alter vcm dc = $&common
 alter eerr gain = 10
 op
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 3
-  op
-end
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 30
-  op
-end
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 1
-  op
+foreach gain 3 30 1
+  if abs(v(out) - v(mid)) > 5e-3
+    alter eerr gain = $gain
+    op
+  end
 end
 write op_mid.raw v(inp) v(inn) v(out) v(mid)
 
@@ -73,17 +61,11 @@ let common = supply - 0.3
 alter vcm dc = $&common
 alter eerr gain = 10
 op
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 3
-  op
-end
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 30
-  op
-end
-if abs(v(out) - v(mid)) > 5e-3
-  alter eerr gain = 1
-  op
+foreach gain 3 30 1
+  if abs(v(out) - v(mid)) > 5e-3
+    alter eerr gain = $gain
+    op
+  end
 end
 write op_high.raw v(inp) v(inn) v(out) v(mid)
 .endc

@@ -62,18 +62,12 @@ def ports(layout, cell, origin):
     return found
 
 
-def stub(cell, x, y1, y2):
-    """met4 from a met3 port or rail at (x, y1) to a met3 rail at (x, y2)."""
+def stub(cell, x, y1, y2, width=WIRE):
+    """met4 from a met3 port or rail at (x, y1) to a met3 rail at (x, y2);
+    a supply strap is a stub SUPPLY wide."""
     for y in (y1, y2):
-        via(cell, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, "met3", "met4")
-    dv.column(cell, x, min(y1, y2) - WIRE / 2, max(y1, y2) + WIRE / 2, WIRE, "met4")
-
-
-def strap(cell, x, y1, y2):
-    """Wide met4 supply strap joining two met3 rails at y1 and y2."""
-    for y in (y1, y2):
-        via(cell, x - SUPPLY / 2, y - SUPPLY / 2, x + SUPPLY / 2, y + SUPPLY / 2, "met3", "met4")
-    dv.column(cell, x, min(y1, y2) - SUPPLY / 2, max(y1, y2) + SUPPLY / 2, SUPPLY, "met4")
+        via(cell, x - width / 2, y - width / 2, x + width / 2, y + width / 2, "met3", "met4")
+    dv.column(cell, x, min(y1, y2) - width / 2, max(y1, y2) + width / 2, width, "met4")
 
 
 def pin(cell, layer, x1, y1, x2, y2, net):
@@ -141,9 +135,9 @@ def draw(layout):
     wire(top, "met3", EDGE, EDGE - dv.TAP_WIDTH / 1000, width - EDGE, vss_y + SUPPLY / 2)
     wire(top, "met3", EDGE, vdd_y - SUPPLY / 2, width - EDGE, vdd_y + SUPPLY / 2)
     for x in strap_x["VSS"]:
-        strap(top, x, vss_y, rail_y["VSS"])
+        stub(top, x, vss_y, rail_y["VSS"], SUPPLY)
     for x in strap_x["VDD"]:
-        strap(top, x, rail_y["VDD"], vdd_y)
+        stub(top, x, rail_y["VDD"], vdd_y, SUPPLY)
     stub(top, *at["bias"]["VSS"], vss_y)
     for name in ("input", "fold", "output"):
         stub(top, *at[name]["VDD"], vdd_y)
