@@ -17,18 +17,19 @@ corner_ff_hot  := ff low  low  125 5.5
 
 CORNER ?= tt
 
-BENCHES := ac offset wakeup supply buffer
+BENCHES := ac offset wakeup supply buffer model
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff layout layout-picture venv block tail-sweep bandwidth-curve crossings $(BENCHES:%=sim-%)
+.PHONY: all check test signoff layout layout-picture venv block tail-sweep bandwidth-curve crossings model model-benches $(BENCHES:%=sim-%)
 
 # ---------------------------------------------------------------- typical corner
 # Each bench runs once at tt on the extraction of the drawn amplifier; the
 # tables are then joined. The ac bench leaves out its mismatch row, which
-# belongs to the slow hot corner.
+# belongs to the slow hot corner. The model bench fits the model from the
+# blocks and holds it against the transistors.
 all: venv
-	$(MAKE) --no-print-directory -j 5 $(BENCHES:%=sim-%)
+	$(MAKE) --no-print-directory -j 6 $(BENCHES:%=sim-%)
 	@echo
 	@echo "SIBRAIL at tt, extracted layout"
 	@head -n 2 build/signoff/sibrail.sim.ac/spec/table.md
@@ -61,6 +62,14 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# ---------------------------------------------------------------- model
+# The Verilog-A model, compiled for ngspice's OSDI loader
+model: build/model/sibrail.osdi
+
+build/model/sibrail.osdi: model/sibrail.va
+	@mkdir -p build/model
+	openvaf model/sibrail.va -o $@
+
 # ---------------------------------------------------------------- README curves
 # The input stage alone at tt and at the narrow overlap (ss, -40 C, 3.0 V),
 # and the open-loop bandwidth of the amplifier at tt.
@@ -71,10 +80,26 @@ tail-sweep: venv
 	    "tt 3.3 V=build/blocks/input_tail/tt/input_tail.txt" \
 	    "ss -40 C 3.0 V=build/blocks/input_tail/ss_cold/input_tail.txt"
 
-bandwidth-curve: venv sim-ac
-	python3 -m measure.plots bandwidth doc/ugb_vs_cm.png \
-	    "tt 3.0 V=build/signoff/sibrail.sim.ac/spec/ac/tt_vdd_3.0/ac_points.csv" \
-	    "tt 5.5 V=build/signoff/sibrail.sim.ac/spec/ac/tt_vdd_5.5/ac_points.csv"
+# The model bench at every corner, each at its own supply: the extracted
+# amplifier's bandwidth and phase margin across common mode with the model's.
+MODEL_RUNS := build/model/corners/spec/model
+
+bandwidth-curve: venv layout model
+	signoff sim signoff/sibrail.toml model -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    --out build/model/corners
+	python3 -m measure.plots bandwidth doc/bandwidth.png \
+	    "tt 3.3 V=$(MODEL_RUNS)/tt" "ss -40 C 3.0 V=$(MODEL_RUNS)/ss_cold" \
+	    "ss 125 C 3.0 V=$(MODEL_RUNS)/ss_hot" "ff -40 C 5.5 V=$(MODEL_RUNS)/ff_cold" \
+	    "ff 125 C 5.5 V=$(MODEL_RUNS)/ff_hot"
+
+# ---------------------------------------------------------------- model benches
+# The sign-off benches on the model, with the parameters that the model
+# bench fits at tt, for the datasheet's comparison with the transistors
+model-benches: venv layout model
+	signoff sim signoff/sibrail.toml model --corner tt --out build/model/fit
+	@mkdir -p build/model/tt
+	cp build/model/fit/spec/model/tt/sibrail_model.spice build/model/tt/sibrail.spice
+	signoff sim benches/modelled.toml ac offset wakeup supply buffer --corner tt --out build/model/benches
 
 # ---------------------------------------------------------------- corner crossings
 # The crossings that the locked corners skip, the bias current 20 % off at
@@ -89,6 +114,50 @@ crossings: venv
 	$(CROSS) ac buffer wakeup --corner ss_hot_ib1u6,ss_hot_ib2u4,ff_hot_ib1u6,ff_hot_ib2u4 --out build/crossings/ibias
 	$(CROSS) enpulse --corner ss_cold,ff_hot --at pulse=100e-9,2e-6 --out build/crossings/enpulse
 	$(CROSS) startup --corner ss_cold,ff_hot --out build/crossings/startup
+
+# ---------------------------------------------------------------- crossover distortion
+# The model bench fits the Verilog-A model at three corners and both supply
+# ends, and each fit runs as a unity-gain buffer on a 1 kHz and a 20 kHz sine.
+# The tt fit at 3.3 V runs the buffer bench's triangle, held against the
+# transistors' own run. A run that fails is a row of build/crossover/crossover.md,
+# and the target fails once that table and doc/crossover.png are written.
+XO        := build/crossover
+XO_FITS   := tt_vdd_3.0 tt_vdd_5.5 ss_hot_vdd_3.0 ss_hot_vdd_5.5 ff_cold_vdd_3.0 ff_cold_vdd_5.5
+XO_SINES  := $(foreach fit,$(XO_FITS),$(fit)_1k $(fit)_20k)
+XO_HELD   := tt_vdd_3.3_triangle
+
+.PHONY: crossover $(XO_SINES:%=crossover-%) crossover-$(XO_HELD)
+
+crossover: venv layout build/model/sibrail.osdi
+	@rm -rf $(XO); mkdir -p $(XO)
+	signoff sim signoff/sibrail.toml model -j 2 --corner tt,ss_hot,ff_cold --at vdd=3.0,5.5 \
+	    --out $(XO)/fits/sine > $(XO)/fits_sine.log 2>&1 || echo "model bench failed, see $(XO)/fits_sine.log"
+	signoff sim signoff/sibrail.toml model --corner tt --at vdd=3.3 \
+	    --out $(XO)/fits/triangle > $(XO)/fits_triangle.log 2>&1 || echo "model bench failed, see $(XO)/fits_triangle.log"
+	signoff sim signoff/sibrail.toml buffer --corner tt \
+	    --out $(XO)/transistors > $(XO)/transistors.log 2>&1 || echo "buffer bench failed, see $(XO)/transistors.log"
+	$(MAKE) --no-print-directory -j 2 $(XO_SINES:%=crossover-%) crossover-$(XO_HELD)
+	@python3 -m measure.crossover $(XO_SINES:%=$(XO)/runs/%) \
+	    --held $(XO)/runs/$(XO_HELD) $(XO)/transistors/spec/buffer/tt \
+	    --table $(XO)/crossover.md --png doc/crossover.png; \
+	status=$$?; echo; cat $(XO)/crossover.md; exit $$status
+
+# A run without its fitted card, or whose ngspice fails, leaves the cause in
+# its run.log for the table.
+$(XO_SINES:%=crossover-%) crossover-$(XO_HELD): crossover-%:
+	@run=$*; fit=$${run%_*}; stimulus=$${run##*_}; dir=$(XO)/runs/$$run; \
+	mkdir -p $$dir; printf 'set ngbehavior=hsa\n' > $$dir/.spiceinit; \
+	card=$$(ls $(CURDIR)/$(XO)/fits/*/spec/model/$$fit/sibrail_fit.spice 2>/dev/null | head -n 1); \
+	if [ -z "$$card" ]; then echo "error: no fitted card for $$fit" > $$dir/run.log; exit 0; fi; \
+	{ echo "* $$fit, $$stimulus"; \
+	  echo ".param vdd=$${fit#*_vdd_}"; \
+	  if [ $$stimulus != triangle ]; then echo ".param freq=$$stimulus"; fi; \
+	  echo ".include $$card"; \
+	  echo ".include $(CURDIR)/benches/crossover/model.spice"; \
+	  echo ".control"; echo "pre_osdi $(CURDIR)/build/model/sibrail.osdi"; echo ".endc"; } > $$dir/case.spice; \
+	deck=sine; if [ $$stimulus = triangle ]; then deck=triangle; fi; \
+	echo "crossover: $$run"; \
+	cd $$dir && ngspice -b $(CURDIR)/benches/crossover/$$deck.sp > run.log 2>&1 || echo "ngspice exited with status $$?" >> run.log
 
 # ---------------------------------------------------------------- block decks
 # make block DECK=bias_block CORNER=ss_cold [VDD=5.5] runs benches/blocks/DECK.sp
@@ -107,3 +176,33 @@ block:
 	  echo ".temp $$4"; echo ".param vdd=$${VDD:-$$5}"; } > $$dir/corner.spice; \
 	cd $$dir && ngspice -b $(CURDIR)/benches/blocks/$(DECK).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' ; \
 	! grep -qiE '^error|fatal|singular|timestep too small' run.log
+
+# ---------------------------------------------------------------- datasheet
+# Every datasheet bench at tt and the four extreme corners on the extraction
+# of the drawn amplifier, the noise bench on the schematic, and 300 offset
+# samples at tt. Two simulations run at a time. A bench that fails leaves its
+# log in build/datasheet and its figures marked in the table, and the target
+# fails once the table and the curves are written.
+DS         := build/datasheet
+DS_SIM     := signoff sim benches/datasheet.toml -j 2
+DS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DS_TT      := $(DS)/extracted/spec
+
+.PHONY: datasheet
+
+datasheet: venv layout
+	@rm -rf $(DS); mkdir -p $(DS); status=0; \
+	run() { log=$$1; shift; echo "$$*"; "$$@" > $(DS)/$$log.log 2>&1 || { echo "failed, see $(DS)/$$log.log"; status=1; }; }; \
+	run extracted $(DS_SIM) ac swing slew rejection wakeup offset --corner $(DS_CORNERS) --out $(DS)/extracted; \
+	run supply $(DS_SIM) supply --corner $(DS_CORNERS) --at vdd=3.0,3.3,4.0,5.0,5.5 --out $(DS)/supply; \
+	run enable $(DS_SIM) enable --corner $(DS_CORNERS) --at vdd=3.0,5.5 --out $(DS)/enable; \
+	run noise $(DS_SIM) noise --corner $(DS_CORNERS) --schematic --out $(DS)/noise; \
+	run offset signoff sim signoff/sibrail.toml offset -j 2 --corner tt --samples 300 --out $(DS)/offset; \
+	run open_loop python3 -m measure.curves open_loop doc/open_loop.png $(DS_TT)/ac/tt/ac_50.raw --label "tt, extracted"; \
+	run offset_histogram python3 -m measure.curves offset_histogram doc/offset_histogram.png $(DS)/offset/spec/offset \
+	    $(DS_TT)/offset/tt --label "tt, extracted"; \
+	run wakeup python3 -m measure.curves wakeup doc/wakeup.png $(DS_TT)/wakeup/tt --label "tt, extracted"; \
+	run step python3 -m measure.curves step doc/step.png $(DS_TT)/slew/tt --label "tt, extracted"; \
+	python3 -m measure.datasheet table $(DS) --samples $(DS)/offset/spec/offset \
+	    --out $(DS)/characteristics.md || status=1; \
+	echo; cat $(DS)/characteristics.md; exit $$status

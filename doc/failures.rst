@@ -240,3 +240,77 @@ its coordinates to whole micrometres, which moved wires off their vias by up
 to 0.5 um. The scripts copy a box by its four coordinates instead
 (``devices.span``).
 
+
+6. Model
+========
+
+The figures in this section come from the model bench at tt on the extraction
+(``signoff sim signoff/sibrail.toml model --corner tt``) unless another run is
+named.
+
+6.1 Tails taken at VDD/2
+------------------------
+
+The first fit took each tail's It at VDD/2 and let the drawn 1:3 boost make
+4 It near the rail. At VDD/2 the PMOS tail carries 7.0 uA and the NMOS tail
+9.5 uA, because the boost subtracts three times a sense current that is 6 %
+high, so the model put 28 uA into the PMOS tail at 0 V against 34 uA and 38 uA
+into the NMOS tail at VDD against 34 uA. The bandwidth error was 15.2 %. Each
+tail is now taken where it works alone and fully boosted (its current at the
+rail over 1 + 3), and each sense pair's share has a fade and a mid-range drift
+of its own.
+
+6.2 One pole pair at one common mode
+------------------------------------
+
+A mirror pole and a fold pole fitted at VDD/2 matched the magnitude of the
+transconductance into OUT1 but not its phase: at 6.3 MHz the fit gave
+-21.9 degrees against -26.5. The fold poles also move with common mode,
+because the fold cascodes carry IF less the NMOS pair's current near VDD and
+more near 0 V (phase at 6.3 MHz from -22.4 degrees at 0 V to -29.8 at VDD).
+The fit now adds a right-half-plane zero for the gate-drain feedforward and is
+made at 0 V, VDD/2 and VDD, and the model blends the three by the pairs'
+fades. The bandwidth error fell to 4.4 %. The first try at the three sweeps
+selected the common mode with string comparisons in the control script, which
+never matched, so all three ran at VDD and gave identical fits. The deck now
+sets each common mode directly.
+
+6.3 A fitted sense level that absorbed a wrong boost mirror
+-----------------------------------------------------------
+
+With each sense pair's mid-range level fitted freely, the model followed the
+tails whatever the boost mirror's ratio, so a boost mirror drawn 1:2 would
+have been fitted as a sense pair at 71 % of its current and gone unseen. A
+sense pair carries a quarter of It by design, so its share is now held at 1
+at VDD/2 and only its drift is fitted. The model then holds the drawn 1:3
+ratio, and the planted fault ``boost_mirror_one_to_two`` gives a bandwidth
+error of 14.7 % against 5.4 % for the amplifier as drawn.
+
+6.4 Model transient that stalled
+--------------------------------
+
+The model ran the ac and wake-up benches but the buffer bench stalled, with
+time steps down to 1e-18 s at some initial steps and not at others. The
+states of the fold, mirror, bias and release were written as ``ddt()`` times a
+factor that varies (a pole that follows common mode, a time constant that
+follows EN), which OpenVAF turns into extra implicit equations, and these rang
+from step to step. Each state now has a fixed capacitance and a conductance
+that sets its pole, and the zero's lead is taken from the two states' node
+equations instead of a second ``ddt()``. The buffer bench now takes about
+1,700 steps at any initial step.
+
+6.5 IBIAS pin that ran Newton away
+----------------------------------
+
+A square-law IBIAS diode with a smooth turn-on had almost no slope at 0 V, so
+the first Newton step put IBIAS at 2,000 V and the operating point failed.
+The pin is linear about its rest voltage (fitted from 1.6 to 2.4 uA), and every
+current of the model follows the pin current.
+
+6.6 Power-down current with OUT1 held
+-------------------------------------
+
+The wake-up deck holds OUT1 at its rest level, so while EN was low the clamp
+drove 544 uA from VDD into the holding source, which read as power-down
+current. The power-down current comes from a deck of its own, with the four
+blocks joined as in the amplifier and nothing held.

@@ -2,25 +2,17 @@
 # __main__.py  command line, one figure per line
 # ============================================================================
 
-import argparse
-import math
 import sys
 
 import numpy as np
 
 from . import benches
-from .errors import MeasureError
-
-
-class _Parser(argparse.ArgumentParser):
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(2)
+from .errors import CommandParser, MeasureError
+from .figures import format_figure
 
 
 def _parser():
-    parser = _Parser(prog="measure", description="Print the figures of a testbench run.")
+    parser = CommandParser(prog="measure", description="Print the figures of a testbench run.")
     commands = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
     for bench in ("ac", "offset"):
@@ -52,20 +44,12 @@ def _figures(args):
     return getattr(benches, args.bench)(args.rundir)
 
 
-def _line(name, value):
-    value = float(value)
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not a finite number")
-    text = np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="0")
-    return f"{name} = {text}"
-
-
 def main(argv=None):
     args = _parser().parse_args(argv)
     try:
         # NaN and infinity are caught by the checks, so numpy need not warn
         with np.errstate(all="ignore"):
-            lines = [_line(name, value) for name, value in _figures(args)]
+            lines = [format_figure(name, value) for name, value in _figures(args)]
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

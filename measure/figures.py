@@ -2,6 +2,7 @@
 # figures.py  figures from sampled responses and waveforms
 # ============================================================================
 
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -168,6 +169,15 @@ def max_error(t, a, b, start=0.0):
     if not keep.any():
         raise MeasureError(f"no samples at or after {start:.6g} s (run ends at {t[-1]:.6g} s)")
     return float(np.max(np.abs(a[keep] - b[keep])))
+
+
+def format_figure(name, value):
+    """One printed figure, 'name = number', refused unless finite."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    text = np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="0")
+    return f"{name} = {text}"
 
 
 # ---------------------------------------------------------------- helpers

@@ -55,30 +55,49 @@ def tail(output, runs):
 
 # ---------------------------------------------------------------- open loop
 
+def _ac_points(path):
+    try:
+        with open(path, newline="") as stream:
+            rows = [[float(value) for value in row] for row in list(csv.reader(stream))[1:]]
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    if not rows:
+        raise MeasureError(f"{path}: no points")
+    return list(zip(*rows))
+
+
 def bandwidth(output, runs):
-    """Unity-gain bandwidth and phase margin against common mode."""
+    """Unity-gain bandwidth and phase margin against common mode.
+
+    A run is an ac_points.csv file, or a model bench run folder, whose
+    transistor sweep is drawn solid and whose model sweep is dashed.
+    """
     pyplot = _pyplot()
-    figure, (ugb, margin) = pyplot.subplots(2, 1, sharex=True, figsize=(5, 4.6), dpi=100)
+    figure, (ugb, margin) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     for label, path in runs:
-        try:
-            with open(path, newline="") as stream:
-                rows = [[float(value) for value in row] for row in list(csv.reader(stream))[1:]]
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"{path}: cannot read ({error})") from error
-        if not rows:
-            raise MeasureError(f"{path}: no points")
-        common, mhz, degrees, _ = zip(*rows)
-        ugb.plot(common, mhz, label=label)
-        margin.plot(common, degrees, label=label)
+        path = Path(path)
+        if path.is_dir():
+            sweeps = [(path / "transistor_ac" / "ac_points.csv", "-", label),
+                      (path / "model_ac" / "ac_points.csv", "--", None)]
+        else:
+            sweeps = [(path, "-", label)]
+        colour = None
+        for points, style, name in sweeps:
+            common, mhz, degrees, _ = _ac_points(points)
+            line, = ugb.plot(common, mhz, style, color=colour, label=name)
+            colour = line.get_color()
+            margin.plot(common, degrees, style, color=colour)
 
     ugb.set_ylabel("unity-gain bandwidth (MHz)")
     ugb.axhline(3.0, color="grey", linestyle=":")
-    ugb.legend(fontsize=7)
+    ugb.legend(fontsize=7, ncol=2)
     ugb.grid(alpha=0.3)
     margin.set_xlabel("common-mode input (V)")
     margin.set_ylabel("phase margin (deg)")
     margin.axhline(55, color="grey", linestyle=":")
     margin.grid(alpha=0.3)
+    if any(Path(path).is_dir() for _, path in runs):
+        ugb.set_title("extracted transistors (solid) and model (dashed)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -18,6 +18,8 @@ PLOT_NAMES = {
     "op":   "operating point",
     "ac":   "ac analysis",
     "tran": "transient analysis",
+    "dc":   "dc transfer characteristic",
+    "noise": "noise spectral density curves",
 }
 
 REAL_BYTES    = 8
@@ -26,8 +28,8 @@ COMPLEX_BYTES = 16
 
 # ---------------------------------------------------------------- reading
 
-def read_raw(path, names, analysis):
-    """Return {lower-case name: array} for the named vectors of one plot."""
+def open_plot(path, analysis):
+    """The one plot of a raw file, its name, vector count and size checked."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: raw file not found")
@@ -49,14 +51,22 @@ def read_raw(path, names, analysis):
         raise MeasureError(f"{path}: plot is '{plot_name}', expected {PLOT_NAMES[analysis]}")
 
     trace_names = plot.get_trace_names()
-    points = plot.nPoints
     if plot.nVariables != len(trace_names):
         raise MeasureError(
             f"{path}: header declares {plot.nVariables} vectors but lists {len(trace_names)}")
     if plot.raw_type == "binary:":
         complex_data = "complex" in " ".join(plot.flags).lower() or analysis == "ac"
         width = COMPLEX_BYTES if complex_data else REAL_BYTES
-        _check_size(path, points * len(trace_names) * width)
+        _check_size(path, plot.nPoints * len(trace_names) * width)
+    return plot
+
+
+def read_raw(path, names, analysis):
+    """Return {lower-case name: array} for the named vectors of one plot."""
+    path = Path(path)
+    plot = open_plot(path, analysis)
+    trace_names = plot.get_trace_names()
+    points = plot.nPoints
 
     lookup = {}
     for name in trace_names:

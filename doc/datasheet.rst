@@ -1,0 +1,825 @@
+====================
+SIBRAIL datasheet
+====================
+
+Rail-to-rail-input operational amplifier hard macro, SKY130, 3.0 V to 5.5 V
+
+1. Description
+==============
+
+SIBRAIL is a two-stage operational amplifier whose input common-mode range
+reaches both supply rails while its unity-gain bandwidth stays nearly
+constant. It is built from the PDK's 5 V g5v0d10v5 devices, runs from 3.0 V to
+5.5 V and from -40 C to 125 C, and draws 261 uA at 3.3 V. An EN input turns
+every branch off and releases the output stage only once the first stage is
+biased, so that the output wakes cleanly in under 2.3 us at every corner.
+
+A complementary input stage drives a folded-cascode summing stage, which
+drives a Miller-compensated class-A output stage. Each main input pair has a
+quarter-scale sense pair. As one pair leaves its range near a rail, its sense
+current, mirrored 1:3, is taken from the reference of the other pair's 1:4
+tail mirror, so the surviving tail rises from It to 4 It and doubles its gm.
+The bias block takes 2 uA from outside on IBIAS and holds the cascode biases
+and the enable chain.
+
+::
+
+            +--------------------- sibrail_input ---------------------+
+  INP ----->| PMOS pair + tail        NMOS pair + tail                |
+  INN ----->| PMOS sense pair ------> boost mirror 1:3 --> NMOS tail  |
+            | NMOS sense pair ------> boost mirror 1:3 --> PMOS tail  |
+            +-----+ BOT1 BOT2 (PMOS drains)    TOP1 TOP2 (NMOS drains)+
+                  v                                   v
+            +------------------- sibrail_fold -------------------+
+            | PMOS sources + cascodes   NMOS cascoded mirror load| OUT1
+            +----------------------------------------------------+--+
+                                                                    v
+            +------------------ sibrail_output -----------------+
+            | PMOS common-source driver, NMOS sink, Rz + Cc     |---> OUT
+            | OUT1 clamp and sink switch, released by ENI       |
+            +---------------------------------------------------+
+  IBIAS --->+------------------ sibrail_bias -------------------+
+  EN ------>| 2 uA mirror, cascode bias, enable, ENI release    |---> VBN VBNC VBP VBPC ENI
+            +---------------------------------------------------+
+
+The macro is 372.1 um by 199.9 um (74,400 um2). Its views are the SPICE
+subcircuits of ``spice/``, the layout drawn by ``layout/sibrail.py``, and the
+Verilog-A model ``model/sibrail.va`` for OpenVAF.
+
+2. Pins
+=======
+
+The seven pins are labelled on metal 3 at the macro's edge.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - pin
+     - type
+     - function
+   * - INP
+     - analog in
+     - non-inverting input, 0 V to VDD
+   * - INN
+     - analog in
+     - inverting input, 0 V to VDD
+   * - OUT
+     - analog out
+     - output, rated for 50 kOhm to VDD/2 in parallel with 10 pF; high
+       impedance while EN is low
+   * - EN
+     - digital in
+     - enable, active high, CMOS levels referred to VDD and VSS
+   * - IBIAS
+     - current in
+     - bias current, 2 uA into the pin, which sits near 1.2 V at tt
+   * - VDD
+     - supply
+     - 3.0 V to 5.5 V
+   * - VSS
+     - ground
+     - 0 V, also the substrate tie
+
+3. Electrical characteristics
+=============================
+
+3.1 Conditions
+--------------
+
+Unless a line says otherwise, the figures hold for the rated load (50 kOhm to
+VDD/2 in parallel with 10 pF), IBIAS = 2 uA from its own source, and EN at
+VDD through 1 kOhm. Typical is the tt process at 3.3 V and 27 C. The worst
+figure is the worst over the five sign-off corners below, each at its own
+supply unless a supply is named. Resistors and capacitors move with the
+transistors.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 125 C
+     - high
+   * - ff_cold
+     - ff
+     - 5.5 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 5.5 V
+     - 125 C
+     - low
+
+Every figure names the netlist that gave it: the extraction of the drawn
+amplifier (capacitance, Magic), the schematic, or the model.
+
+3.2 Specification rows
+----------------------
+
+The rows of the specification are simulated on the extraction of the drawn
+amplifier by ``signoff run signoff/sibrail.toml``, and each is met at every
+corner. The offset rows take 30 mismatch samples with fixed seeds at each
+corner and are held as a sigma.
+
+.. list-table:: Specification rows, extracted
+   :header-rows: 1
+   :widths: 24 16 30 30
+
+   * - row
+     - limit
+     - typical
+     - worst
+   * - unity-gain bandwidth, worst common mode
+     - at least 3 MHz
+     - 5.68 MHz at 3.0 V, 5.66 MHz at 5.5 V
+     - 3.92 MHz, ss_hot 3.0 V
+   * - bandwidth ratio, 3.0 V
+     - at most 1.4
+     - 1.110
+     - 1.237, ss_hot
+   * - phase margin, worst common mode
+     - at least 55 deg
+     - 67.3 deg at 3.0 V, 67.1 deg at 5.5 V
+     - 58.5 deg, ff_hot 5.5 V
+   * - offset sigma at 0.3 V
+     - at most 3 mV
+     - 2.12 mV
+     - 2.17 mV, ss_cold
+   * - offset sigma at VDD/2
+     - at most 3 mV
+     - 1.74 mV
+     - 1.78 mV, ss_hot
+   * - offset sigma at VDD - 0.3 V
+     - at most 3 mV
+     - 1.79 mV
+     - 1.90 mV, ss_hot
+   * - wake-up to 0.1 %
+     - at most 10 us
+     - 1.90 us
+     - 2.23 us, ff_hot
+   * - supply current, 3.3 V, 27 C
+     - at most 400 uA
+     - 261 uA
+     - (tt only)
+   * - power-down current, 5.5 V, 125 C
+     - at most 1 uA
+     - 0.015 uA
+     - 0.017 uA, ff_hot
+   * - buffer error, 0.5 V to VDD - 0.5 V
+     - at most 5 mV
+     - 0.43 mV
+     - 1.66 mV, ff_hot
+   * - bandwidth ratio, 30 samples (own row)
+     - at most 1.4
+     - (ss_hot only)
+     - 1.284, ss_hot 3.0 V
+   * - start-up from a VDD ramp (own row)
+     - at most 10 us
+     - 1.86 us
+     - 2.13 us, ff_hot
+   * - model bandwidth agreement
+     - at most 10 %
+     - 5.41 % (3.3 V)
+     - (tt only)
+   * - open-loop gain (stretch)
+     - at least 90 dB
+     - 99.2 dB at 3.0 V
+     - 79.5 dB, ff_hot 5.5 V (missed)
+   * - bandwidth ratio (stretch)
+     - at most 1.2
+     - 1.110
+     - 1.237, ss_hot 3.0 V (missed)
+
+3.3 Characterisation
+--------------------
+
+The parameters below are those that users compare across opamp IP. They
+come from the plain decks of ``benches/datasheet/`` and the sign-off decks,
+run by ``make datasheet`` through ``benches/datasheet.toml`` at the five
+corners on the extraction, except the noise, which is an estimate from
+``.noise`` on the schematic. Full-power bandwidth is SR / (2 pi Vpeak), with
+SR the slower slew rate and Vpeak = (VOH - VOL) / 2. Slew rates are taken
+between 20 % and 80 % of a step from 0.5 V to VDD - 0.5 V and back, in
+unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
+
+.. list-table:: Characterisation (make datasheet)
+   :header-rows: 1
+   :widths: 40 12 12 20 16
+
+   * - parameter
+     - typical
+     - worst
+     - worst corner
+     - netlist
+   * - supply current, enabled, 3.0 V
+     - 259.7 uA
+     - 268.2 uA
+     - ff_cold at 3.0 V
+     - extracted
+   * - supply current, enabled, 3.3 V
+     - 261.0 uA
+     - 269.5 uA
+     - ff_cold at 3.3 V
+     - extracted
+   * - supply current, enabled, 4.0 V
+     - 263.3 uA
+     - 271.9 uA
+     - ff_cold at 4.0 V
+     - extracted
+   * - supply current, enabled, 5.0 V
+     - 267.3 uA
+     - 276.1 uA
+     - ff_cold at 5.0 V
+     - extracted
+   * - supply current, enabled, 5.5 V
+     - 271.5 uA
+     - 280.5 uA
+     - ff_cold
+     - extracted
+   * - supply current, EN low, 3.0 V to 5.5 V
+     - 0.0056 uA
+     - 0.018 uA
+     - ff_hot at 5.0 V
+     - extracted
+   * - open-loop DC gain, worst common mode
+     - 100.1 dB
+     - 79.5 dB
+     - ff_hot
+     - extracted
+   * - unity-gain bandwidth, worst common mode
+     - 5.70 MHz
+     - 3.92 MHz
+     - ss_hot
+     - extracted
+   * - phase margin, worst common mode
+     - 67.3 deg
+     - 58.5 deg
+     - ff_hot
+     - extracted
+   * - gain margin, worst common mode
+     - 21.9 dB
+     - 19.2 dB
+     - ss_cold
+     - extracted
+   * - output high, VDD - VOH
+     - 10.4 mV
+     - 14.4 mV
+     - ss_hot
+     - extracted
+   * - output low, VOL
+     - 39.6 mV
+     - 85.8 mV
+     - ff_hot
+     - extracted
+   * - slew rate, rising
+     - 14.0 V/us
+     - 10.5 V/us
+     - ff_hot
+     - extracted
+   * - slew rate, falling
+     - 7.9 V/us
+     - 7.3 V/us
+     - ss_cold
+     - extracted
+   * - full-power bandwidth
+     - 777 kHz
+     - 468 kHz
+     - ff_hot
+     - extracted
+   * - systematic offset at VDD/2, no mismatch
+     - -0.19 mV
+     - -0.73 mV
+     - ff_hot
+     - extracted
+   * - offset sigma at VDD/2, 300 samples
+     - 1.79 mV
+     - (tt only)
+     -
+     - extracted
+   * - CMRR, DC
+     - 99.1 dB
+     - 85.0 dB
+     - ff_hot
+     - extracted
+   * - CMRR, 100 kHz
+     - 69.5 dB
+     - 65.5 dB
+     - ss_hot
+     - extracted
+   * - PSRR from VDD, DC
+     - 77.2 dB
+     - 71.1 dB
+     - ff_hot
+     - extracted
+   * - PSRR from VDD, 100 kHz
+     - 35.5 dB
+     - 32.8 dB
+     - ss_hot
+     - extracted
+   * - input noise density, 1 kHz (estimate)
+     - 140 nV/rtHz
+     - 159 nV/rtHz
+     - ss_hot
+     - schematic
+   * - input noise density, 10 kHz (estimate)
+     - 66.7 nV/rtHz
+     - 80.4 nV/rtHz
+     - ss_hot
+     - schematic
+   * - EN threshold, rising, 3.0 V
+     - 1.42 V
+     - 1.50 V
+     - ff_hot
+     - extracted
+   * - EN threshold, falling, 3.0 V
+     - 1.41 V
+     - 1.38 V
+     - ff_cold
+     - extracted
+   * - EN threshold, rising, 5.5 V
+     - 1.87 V
+     - 2.12 V
+     - ss_hot
+     - extracted
+   * - EN threshold, falling, 5.5 V
+     - 1.87 V
+     - 1.69 V
+     - ff_cold
+     - extracted
+   * - wake-up to 0.1 %
+     - 1.90 us
+     - 2.23 us
+     - ff_hot
+     - extracted
+   * - common-mode input range
+     - 0 V to VDD
+     - 0 V to VDD
+     - every corner
+     - extracted
+   * - area
+     - 74,400 um2
+     -
+     -
+     - drawn
+
+The common-mode range is that of the ac bench, which sweeps the common mode
+from 0 V to VDD in 101 steps at every corner and meets the bandwidth and
+phase-margin rows at each step. The noise estimate comes from ``.noise`` on
+the schematic, because the extraction adds only capacitance. Each run of the
+noise deck also simulates a lone res_high_po of the Rz size and prints its
+noise over 4kTR, which is 1.000 at every corner, so the poly resistors make
+their thermal noise. Four devices that are fully on (the output stage's sink
+switches xnea and xneb, and xien_n and xcmp3_n in the bias block) get negative
+thermal noise from the PDK's model. They remove at most 0.003 ppm of the
+output noise power, so the estimate stands. PSRR from VSS is not simulated,
+because the fixture ties VSS to ground.
+
+3.4 Model against transistors
+-----------------------------
+
+The Verilog-A model takes its parameters from the four blocks simulated at
+the corner (section 5.5). The table compares the model with the extracted
+amplifier at tt on the sign-off benches. The model column comes from ``make
+model-benches``, which fits the model at tt and runs ``benches/modelled.toml``
+(the ac, offset, wakeup, supply and buffer decks on the model). The
+transistor column comes from ``make datasheet`` and ``signoff run``. None of
+these comparisons is a row except the bandwidth agreement.
+
+.. list-table:: Model and extracted transistors at tt
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - model
+     - transistors, extracted
+     - difference
+   * - largest bandwidth error across common mode (row, at most 10 %)
+     - 5.41 %
+     -
+     -
+   * - unity-gain bandwidth, worst common mode
+     - 5.69 MHz
+     - 5.70 MHz
+     - -0.2 %
+   * - phase margin, worst common mode
+     - 68.7 deg
+     - 67.3 deg
+     - +1.4 deg
+   * - open-loop DC gain, worst common mode
+     - 103.3 dB
+     - 100.1 dB
+     - +3.2 dB
+   * - systematic offset at VDD/2
+     - -0.184 mV
+     - -0.185 mV
+     - +0.001 mV
+   * - wake-up to 0.1 %
+     - 1.92 us
+     - 1.90 us
+     - +0.02 us
+   * - supply current
+     - 261.0 uA
+     - 261.0 uA
+     - 0.0 uA
+   * - buffer error over the triangle
+     - 0.42 mV
+     - 0.43 mV
+     - -0.01 mV
+
+The model bench was also run at each corner, at the corner's own supply, with
+the model fitted at that corner (``make bandwidth-curve``). Only tt is a row.
+The bandwidth error stays under 10 % at every corner. It is largest at the
+fast corners at 5.5 V, where the mid-range tails drift further across the
+wider common-mode range than the model's linear drift follows. The model's
+open-loop gain is high at the hot corners, because the fold's output
+resistance is fitted at VDD/2, where it is highest.
+
+.. list-table:: Model against extracted transistors at each corner (make bandwidth-curve)
+   :header-rows: 1
+
+   * - corner
+     - bandwidth error, largest
+     - phase margin error, largest
+     - worst bandwidth, model and transistors
+     - worst gain, model and transistors
+   * - tt, 3.3 V
+     - 5.4 %
+     - 2.6 deg
+     - 5.69, 5.70 MHz
+     - 103.3, 100.1 dB
+   * - ss_cold, 3.0 V
+     - 6.9 %
+     - 2.7 deg
+     - 6.28, 6.22 MHz
+     - 104.5, 101.9 dB
+   * - ss_hot, 3.0 V
+     - 6.7 %
+     - 2.4 deg
+     - 3.97, 3.92 MHz
+     - 98.4, 90.7 dB
+   * - ff_cold, 5.5 V
+     - 9.2 %
+     - 2.6 deg
+     - 7.83, 7.37 MHz
+     - 103.0, 99.7 dB
+   * - ff_hot, 5.5 V
+     - 9.3 %
+     - 3.3 deg
+     - 4.93, 4.81 MHz
+     - 90.0, 79.5 dB
+
+The planted fault ``boost_mirror_one_to_two`` draws the PMOS boost mirror 1:2.
+Because the model holds the drawn 1:3 ratio, its bandwidth error at tt rises
+from 5.4 % to 14.7 % (model bench on a patched copy), and the row fails.
+
+4. Typical curves
+=================
+
+Each curve is drawn by a committed script from the run named below it.
+
+.. figure:: open_loop.png
+
+   Open-loop gain and phase at mid common mode, tt, extracted (``make
+   datasheet``, ac bench).
+
+.. figure:: bandwidth.png
+
+   Unity-gain bandwidth and phase margin against common mode at every corner,
+   each at its own supply: the extracted amplifier solid, the model dashed,
+   each fitted at its corner (``make bandwidth-curve``, model bench).
+
+.. figure:: input_tail.png
+
+   Tail currents and the total gm of the input stage against common mode, at
+   tt and at the narrowest overlap (ss, -40 C, 3.0 V), schematic (``make
+   tail-sweep``).
+
+.. figure:: offset_histogram.png
+
+   Input offset at VDD/2 over 300 mismatch samples, tt, extracted (``make
+   datasheet``, offset bench).
+
+.. figure:: wakeup.png
+
+   EN, OUT and supply current through a wake-up, tt, extracted (``make
+   datasheet``, wakeup bench).
+
+.. figure:: step.png
+
+   Large-signal step in both directions, unity gain, tt, extracted (``make
+   datasheet``, slew deck).
+
+.. figure:: crossover.png
+
+   Crossover-distortion record of the model (``make crossover``).
+
+.. figure:: layout.png
+
+   The drawn amplifier (``make layout-picture``).
+
+5. Application notes
+====================
+
+5.1 Power-down and wake-up
+--------------------------
+
+With EN low, every bias line is pulled to its rail, so every branch stops,
+and the output stage's clamp holds OUT1 at VDD with the sink switched off. OUT
+is then high impedance and the load holds it. The supply current is leakage
+alone, 0.015 uA at 5.5 V and 125 C on the extraction. When EN rises, VBP and
+VBN settle to within 1 % in about 1.6 us at tt, and a delay in the bias block
+(ENI) holds the output stage off until then, 1.60 us at tt (both from the
+model bench's wake-up deck on the extracted blocks). The output is within
+0.1 % of its final value 1.90 us after EN at tt and 2.23 us at the slowest
+corner. The same release works at power-up with EN tied to VDD (start-up row,
+2.13 us at worst). With EN low for 100 ns or for 2 us, the output was back
+within 0.1 % after 1.79 to 2.06 us at ss_cold and ff_hot (schematic, SIBRAIL
+corners and mismatch record, section 2.6).
+
+5.2 Rated load and large signals
+--------------------------------
+
+The rows hold for 50 kOhm to VDD/2 in parallel with 10 pF. The output stage is
+class A with a 112 uA sink, so the output falls at 7 to 8 V/us and rises at
+10 to 14 V/us into 10 pF. After a large falling step the output undershoots
+by about 0.23 V for some 50 ns at tt (the step curve), while the driver turns
+back on. A heavier load than 50 kOhm lowers VOL's margin, since the sink must
+carry the load current at VOL. A larger capacitive load lowers the phase
+margin, which is 58.5 degrees at worst with 10 pF.
+
+5.3 Bias current
+----------------
+
+Every current of the amplifier is a copy of IBIAS, so bandwidth, slew rate
+and supply current scale with it. The amplifier was run with IBIAS 20 % off
+(1.6 uA and 2.4 uA) at ss_hot and ff_hot on the schematic, and every row held
+(SIBRAIL corners and mismatch record, section 2.2). The lowest figure was the
+phase margin at ff_hot with 1.6 uA, 56.1 degrees. The source must be a current
+source into IBIAS, since the pin is a diode-connected NMOS to VSS.
+
+5.4 The EN input
+----------------
+
+SIBRAIL contains no logic. EN is a CMOS-level input to two inverters in the
+bias block, whose threshold is 1.42 V at 3.0 V and 1.87 V at 5.5 V at tt, and
+1.38 V to 2.12 V over the corners (section 3.3). The measured gap between the
+rising and falling thresholds, under 25 mV, comes from the ramp's movement
+during the wake-up delay, so the input has no hysteresis to speak of. Because there is no logic, no logic
+testbench, reset test or OpenROAD flow applies to the macro. EN should be
+driven to a rail. Left floating it may leave the bias half on.
+
+5.5 Behavioural model
+---------------------
+
+``model/sibrail.va`` is a Verilog-A module ``sibrail (INP, INN, OUT, EN,
+IBIAS, VDD, VSS)`` for OpenVAF. It has no events: EN acts through a smooth
+(tanh) function of its voltage, and the bias settling and the output release
+are continuous first-order states. Its equations follow the circuit: the
+gm of each pair from its tail current, each tail boosted by the drawn 1:3
+ratio as the other pair's sense share fades, each pair limited to its tail
+current (slew), the fold's output resistance, its mirror and fold poles and
+a feedforward zero, Cc with Rz, the output stage's square-law driver against
+its sink with their saturation near the rails, the systematic offset across
+common mode, the supply current, and every current following IBIAS.
+
+The model bench (``signoff sim signoff/sibrail.toml model --corner CORNER``)
+simulates the four blocks of the extraction at the corner, fits the
+parameters, writes them to ``sibrail_fit.spice`` and ``sibrail_model.spice``
+(a ``sibrail`` subcircuit around the model) in its run folder, compiles the
+model with ``openvaf`` and runs it and the extracted amplifier through the ac
+bench's sweep. Load the compiled model with ``pre_osdi`` in a ``.control``
+block, or with ``[spice] osdi`` under ``signoff``. The model is fitted at
+one corner and one supply, and is meant for that corner.
+
+The model is fast enough for records that the transistors cannot afford. The
+crossover-distortion record runs it as a unity-gain buffer with the rated
+load, swinging 0.5 V to VDD - 0.5 V through both transition regions of the
+input stage.
+
+The record (``make crossover``) fits the model at tt, ss_hot and ff_cold, each
+at 3.0 V and 5.5 V, and runs it as a unity-gain buffer with the rated load on a
+sine from 0.5 V to VDD - 0.5 V at 1 kHz and at 20 kHz. The last eight cycles
+are taken at 1024 points a cycle with a rectangular window, and the THD takes
+harmonics 2 to 10. The error at a level is the mean of the rising and falling
+crossings, so the loop's lag drops out of it, while the largest error keeps
+the lag. Every run of the record gave its figures.
+
+.. list-table:: Crossover-distortion record, model (make crossover)
+   :header-rows: 1
+
+   * - fit
+     - sine
+     - largest OUT - IN
+     - OUT - IN at 1.2 V
+     - OUT - IN at VDD - 1.4 V
+     - THD
+   * - tt, 3.0 V
+     - 1 kHz
+     - 0.322 mV
+     - +0.145 mV
+     - +0.142 mV
+     - -96.1 dB
+   * - tt, 3.0 V
+     - 20 kHz
+     - 3.432 mV
+     - +0.149 mV
+     - +0.140 mV
+     - -81.2 dB
+   * - tt, 5.5 V
+     - 1 kHz
+     - 0.794 mV
+     - +0.467 mV
+     - +0.446 mV
+     - -89.9 dB
+   * - tt, 5.5 V
+     - 20 kHz
+     - 7.197 mV
+     - +0.481 mV
+     - +0.434 mV
+     - -81.9 dB
+   * - ss_hot, 3.0 V
+     - 1 kHz
+     - 0.442 mV
+     - +0.221 mV
+     - +0.216 mV
+     - -91.4 dB
+   * - ss_hot, 3.0 V
+     - 20 kHz
+     - 4.697 mV
+     - +0.228 mV
+     - +0.214 mV
+     - -77.6 dB
+   * - ss_hot, 5.5 V
+     - 1 kHz
+     - 1.251 mV
+     - +0.808 mV
+     - +0.772 mV
+     - -90.1 dB
+   * - ss_hot, 5.5 V
+     - 20 kHz
+     - 10.017 mV
+     - +0.832 mV
+     - +0.754 mV
+     - -80.8 dB
+   * - ff_cold, 3.0 V
+     - 1 kHz
+     - 0.288 mV
+     - +0.139 mV
+     - +0.135 mV
+     - -96.7 dB
+   * - ff_cold, 3.0 V
+     - 20 kHz
+     - 2.590 mV
+     - +0.141 mV
+     - +0.133 mV
+     - -79.3 dB
+   * - ff_cold, 5.5 V
+     - 1 kHz
+     - 0.777 mV
+     - +0.502 mV
+     - +0.479 mV
+     - -89.4 dB
+   * - ff_cold, 5.5 V
+     - 20 kHz
+     - 5.478 mV
+     - +0.510 mV
+     - +0.472 mV
+     - -81.8 dB
+
+The model shows no crossover step beyond its systematic offset: the error at
+the two transition levels differs by under 0.08 mV and sits at minus the
+fitted mid-range offset. The larger errors at 20 kHz are the loop's lag, not
+distortion. The THD is -77 to -97 dB.
+
+One case is held against the transistors. The model fitted at tt, 3.3 V, runs
+the buffer bench's triangle (0.5 V to VDD - 0.5 V and back over 800 us), and
+the transistors' buffer bench runs the same triangle on the extraction. The
+largest error is 0.42 mV for the model and 0.43 mV for the transistors, and
+the two error curves differ by at most 0.10 mV (the right half of the record's
+figure). The difference sits at the two transitions, near 0.95 V and 2.15 V,
+where the transistors' rising and falling branches close in by 0.07 to 0.1 mV
+for a moment while the surviving tail takes over, and the model's do not. The
+static error at both levels agrees within 0.01 mV.
+
+6. Verification
+===============
+
+6.1 Runs
+--------
+
+The table lists every run behind the figures of this datasheet.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - run
+     - corners and samples
+     - netlist
+   * - ``signoff run signoff/sibrail.toml`` (CI)
+     - every row at its corners; offsets with 30 samples at each of the five
+       corners; the bandwidth ratio with 30 samples at ss_hot, 3.0 V; the
+       model agreement at tt; three planted circuit faults
+     - extracted
+   * - ``signoff run signoff/sibrail_layout.toml`` (CI)
+     - DRC (KLayout and Magic) and LVS of each block and of the amplifier,
+       the buffer row at tt, ss_cold and ff_hot, one planted layout fault
+     - drawn and extracted
+   * - ``make datasheet``
+     - the characterisation decks at the five corners, supply current at five
+       supplies, EN thresholds at 3.0 V and 5.5 V, 300 offset samples at tt
+     - extracted (noise on the schematic)
+   * - ``make model-benches``
+     - model fitted at tt, sign-off decks on the model
+     - model
+   * - ``make bandwidth-curve``
+     - model bench at the five corners
+     - extracted and model
+   * - ``make crossover``
+     - model at tt, ss_hot and ff_cold parameters, 3.0 V and 5.5 V, 1 kHz and
+       20 kHz; one case against the transistors' buffer bench at tt
+     - model and extracted
+   * - ``make crossings``, 300-sample offset at ss_cold
+     - corner crossings, skewed processes, passives against transistors,
+       IBIAS 20 % off, EN pulses, start-up (SIBRAIL corners and mismatch
+       record)
+     - schematic, except the offset run (extracted)
+
+6.2 Not run
+-----------
+
+The noise is an estimate from ``.noise`` on the schematic, and no transient
+noise was run. PSRR from VSS was not simulated. The corner crossings and the
+IBIAS tolerance runs were made on the schematic before the layout, not on the
+extraction. The offset over 300 samples was run at tt and ss_cold only. The
+model was compared with the transistors on bandwidth across common mode at
+the five corners and on the other figures of section 3.4 at tt alone. The
+extraction is of capacitance only, so wire resistance is not simulated.
+
+6.3 Open items
+--------------
+
+Every row of the specification is met. Two stretch rows are missed and are
+printed by ``signoff run`` without gating it.
+
+.. list-table:: Stretch rows
+   :header-rows: 1
+
+   * - row
+     - stretch limit
+     - best figure, extracted
+   * - open-loop gain
+     - at least 90 dB
+     - 79.5 dB at ff_hot, 5.5 V (83.7 dB at 3.0 V)
+   * - bandwidth ratio
+     - at most 1.2
+     - 1.237 at ss_hot, 3.0 V, and 1.223 at ff_hot, 3.0 V
+
+The gain is lost at the hot corners in the fold's top cascodes and the output
+stage's short driver. The ratio is set by the narrow overlap of the two
+pairs at 3.0 V. The causes are in the SIBRAIL design failures, section 4.
+
+6.4 Planted faults
+------------------
+
+Each planted fault is a slip that a designer could make, applied as a patch
+to a copy of the project. ``signoff run`` must see each one fail its row.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 26 50 24
+
+   * - fault
+     - slip
+     - row that must fail
+   * - crossed_top_nets
+     - TOP1 and TOP2 crossed between the input stage and the fold in the top
+       cell
+     - buffer at tt
+   * - short_release_sink
+     - the ENI delay's pull-down drawn with L=4 instead of L=16
+     - wake-up
+   * - boost_mirror_one_to_two
+     - the PMOS boost mirror drawn 1:2 instead of 1:3
+     - model bandwidth agreement
+   * - mim_off_cz
+     - one MIM unit of Cc left off CZ in the layout
+     - LVS

@@ -6,7 +6,9 @@ runs from 3.0 V to 5.5 V and -40 C to 125 C, accepts a common mode from 0 V to
 VDD with a near-constant unity-gain bandwidth, and has a power-down input with
 a specified wake-up. The amplifier is drawn in SKY130 by klayout.db scripts, is
 DRC clean in KLayout and Magic and LVS clean, and every locked row is met on
-its extraction at every corner. The behavioural model is not built yet.
+its extraction at every corner. A Verilog-A model, fitted from the blocks at
+each corner, agrees with the extracted amplifier's bandwidth across common
+mode within 5.4 % at tt. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -51,25 +53,29 @@ amplifier (`make layout`, then Magic), and `make` prints its tt figures. The
 schematic columns come from `signoff sim signoff/sibrail.toml ac offset wakeup
 supply buffer startup --schematic`, the same benches on the schematic, which
 no longer carries estimated wire loads. The mismatch samples of the two
-netlists are different draws. No figure is from the model.
+netlists are different draws. The model column comes from `make
+model-benches`: the model bench fits the Verilog-A model from the four blocks
+at tt, 3.3 V, and the same decks then run on the model, which has no mismatch
+and is fitted at tt alone. The model_ugb row itself is the model bench's
+figure in `signoff run`.
 
-| row | limit | tt, schematic | tt, extracted | worst, schematic | worst, extracted |
-|---|---|---|---|---|---|
-| ugb_min | at least 3 MHz | 5.84 MHz at 3.0 V, 5.87 MHz at 5.5 V | 5.68 MHz at 3.0 V, 5.66 MHz at 5.5 V | 4.06 MHz, ss_hot 3.0 V | 3.92 MHz, ss_hot 3.0 V |
-| ugb_ratio | at most 1.4 | 1.120 at 3.0 V | 1.110 at 3.0 V | 1.235, ss_hot 3.0 V | 1.237, ss_hot 3.0 V |
-| phase_margin | at least 55 deg | 67.0 deg at 3.0 V, 68.2 deg at 5.5 V | 67.3 deg at 3.0 V, 67.1 deg at 5.5 V | 59.4 deg, ff_hot 5.5 V | 58.5 deg, ff_hot 5.5 V |
-| offset_low, sigma of 30 | at most 3 mV | 2.39 mV | 2.12 mV | 2.48 mV, ss_cold | 2.17 mV, ss_cold |
-| offset_mid, sigma of 30 | at most 3 mV | 2.13 mV | 1.74 mV | 2.13 mV, tt | 1.78 mV, ss_hot |
-| offset_high, sigma of 30 | at most 3 mV | 1.76 mV | 1.79 mV | 1.88 mV, ss_hot | 1.90 mV, ss_hot |
-| wakeup | at most 10 us | 1.73 us | 1.90 us | 2.06 us, ff_hot | 2.23 us, ff_hot |
-| idd | at most 400 uA | 261 uA | 261 uA | (tt only) | (tt only) |
-| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | 0.015 uA | 0.018 uA, ff | 0.017 uA, ff |
-| buffer_tt, buffer | at most 5 mV | 0.45 mV | 0.43 mV | 1.83 mV, ff_hot | 1.66 mV, ff_hot |
-| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | 1.275, ss_hot 3.0 V | 1.284, ss_hot 3.0 V |
-| startup (own) | at most 10 us | 1.72 us | 1.86 us | 2.06 us, ff_hot | 2.13 us, ff_hot |
-| model_ugb | at most 10 % | not built | not built | not built | not built |
-| aol_stretch (stretch) | at least 90 dB | 98.3 dB at 5.5 V | 99.2 dB at 3.0 V | 79.5 dB, ff_hot 5.5 V (missed) | 79.5 dB, ff_hot 5.5 V (missed) |
-| ugb_ratio_stretch (stretch) | at most 1.2 | 1.120 | 1.110 | 1.235, ss_hot 3.0 V (missed) | 1.237, ss_hot 3.0 V (missed) |
+| row | limit | tt, schematic | tt, model | tt, extracted | worst, schematic | worst, extracted |
+| --- | --- | --- | --- | --- | --- | --- |
+| ugb_min | at least 3 MHz | 5.84 MHz at 3.0 V, 5.87 MHz at 5.5 V | 5.69 MHz at 3.3 V | 5.68 MHz at 3.0 V, 5.66 MHz at 5.5 V | 4.06 MHz, ss_hot 3.0 V | 3.92 MHz, ss_hot 3.0 V |
+| ugb_ratio | at most 1.4 | 1.120 at 3.0 V | 1.102 at 3.3 V | 1.110 at 3.0 V | 1.235, ss_hot 3.0 V | 1.237, ss_hot 3.0 V |
+| phase_margin | at least 55 deg | 67.0 deg at 3.0 V, 68.2 deg at 5.5 V | 68.7 deg at 3.3 V | 67.3 deg at 3.0 V, 67.1 deg at 5.5 V | 59.4 deg, ff_hot 5.5 V | 58.5 deg, ff_hot 5.5 V |
+| offset_low, sigma of 30 | at most 3 mV | 2.39 mV | no mismatch (systematic -0.26 mV) | 2.12 mV | 2.48 mV, ss_cold | 2.17 mV, ss_cold |
+| offset_mid, sigma of 30 | at most 3 mV | 2.13 mV | no mismatch (systematic -0.18 mV) | 1.74 mV | 2.13 mV, tt | 1.78 mV, ss_hot |
+| offset_high, sigma of 30 | at most 3 mV | 1.76 mV | no mismatch (systematic -0.13 mV) | 1.79 mV | 1.88 mV, ss_hot | 1.90 mV, ss_hot |
+| wakeup | at most 10 us | 1.73 us | 1.92 us | 1.90 us | 2.06 us, ff_hot | 2.23 us, ff_hot |
+| idd | at most 400 uA | 261 uA | 261 uA | 261 uA | (tt only) | (tt only) |
+| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | (fitted at tt, 3.3 V: 0.015 uA) | 0.015 uA | 0.018 uA, ff | 0.017 uA, ff |
+| buffer_tt, buffer | at most 5 mV | 0.45 mV | 0.42 mV | 0.43 mV | 1.83 mV, ff_hot | 1.66 mV, ff_hot |
+| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.275, ss_hot 3.0 V | 1.284, ss_hot 3.0 V |
+| startup (own) | at most 10 us | 1.72 us | not run | 1.86 us | 2.06 us, ff_hot | 2.13 us, ff_hot |
+| model_ugb | at most 10 % | not a schematic row | 5.41 % at 3.3 V, model against extraction | 5.41 % at 3.3 V | (tt only) | (tt only) |
+| aol_stretch (stretch) | at least 90 dB | 98.3 dB at 5.5 V | 103.3 dB at 3.3 V | 99.2 dB at 3.0 V | 79.5 dB, ff_hot 5.5 V (missed) | 79.5 dB, ff_hot 5.5 V (missed) |
+| ugb_ratio_stretch (stretch) | at most 1.2 | 1.120 | 1.102 at 3.3 V | 1.110 | 1.235, ss_hot 3.0 V (missed) | 1.237, ss_hot 3.0 V (missed) |
 
 The drawn amplifier is 372.1 um by 199.9 um (74,400 um2): the input stage
 142.9 by 121.7 um, the fold 135.8 by 91.3 um, the bias block 184.0 by 42.0 um
@@ -78,7 +84,12 @@ says, with a channel of met3 rails between the bias block and the upper row.
 `signoff run signoff/sibrail_layout.toml` checks each block and the whole
 amplifier for DRC (KLayout and Magic) and LVS, extracts them, and holds the
 buffer row on the amplifier alone at tt, ss_cold and ff_hot; its planted
-layout fault, one MIM unit of Cc left off CZ, fails LVS.
+layout fault, one MIM unit of Cc left off CZ, fails LVS. `signoff run
+signoff/sibrail.toml` applies three planted circuit faults, each drawn in the
+schematic and the layout alike, and each must fail its row: TOP1 and TOP2
+crossed in the top cell (buffer at tt), the ENI delay's pull-down drawn short
+(wake-up), and the PMOS boost mirror drawn 1:2 (model agreement, 14.7 %
+against 5.4 %).
 
 The wire capacitance that the extraction puts on the nets that set the rows,
 beside the estimates that the schematic carried before the layout (Magic,
@@ -99,11 +110,11 @@ the worst phase margin from 59.4 to 58.5 degrees, both at the same corners.
 
 ![The drawn amplifier: blocks, wells, diffusion, poly and metals](doc/layout.png)
 
-The bandwidth and phase margin against common mode at tt, from the ac bench on
-the extraction (`signoff run signoff/sibrail.toml`; `make bandwidth-curve`
-draws the same from `make`'s run):
+The bandwidth and phase margin against common mode at every corner, each at
+its own supply, from the model bench (`make bandwidth-curve`): the extracted
+amplifier solid and the model, fitted at each corner, dashed.
 
-![Unity-gain bandwidth and phase margin against common mode](doc/ugb_vs_cm.png)
+![Unity-gain bandwidth and phase margin against common mode](doc/bandwidth.png)
 
 The tail currents and the total gm of the input stage alone (schematic), from
 `make tail-sweep`, show the boost taking over where each main tail leaves saturation,
@@ -149,29 +160,35 @@ make          # simulate the amplifier at tt and print its table of results
 make check    # pytest, then signoff run on each configuration in signoff/
 ```
 
-The project needs these tools on the machine: ngspice 45, Magic, Netgen and
+The project needs these tools on the machine: ngspice 45, OpenVAF (which
+compiles the Verilog-A model for ngspice's OSDI loader), Magic, Netgen and
 KLayout, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11
 with `venv`, GNU make, and `signoff`, the sign-off command that judges every
 row and runs DRC, LVS and extraction. `make` installs the Python packages of
 `requirements.txt` into `.venv`, among them the `klayout` module that draws the
-layout. The measurement code reads
-ngspice raw files with spicelib's `RawRead`, and wraps every way it can fail into
-one error. `.ci/run` installs what it uses and runs `make check`.
+layout. The measurement code reads ngspice raw files with spicelib's
+`RawRead`, and wraps every way it can fail into one error. `.ci/run` installs
+what it uses and runs `make check`.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything failing stands on the pending list,
-`signoff/pending`, which `make check` prints. At present the model and its
-bench, the crossover-distortion record, the datasheet and the planted fault
-that moves a figure of the model are not built, and two stretch rows are
-missed.
+`signoff/pending`, which `make check` prints. At present it holds only the two
+stretch rows that are missed, with their best figures.
 
 `make layout` draws the four blocks and the top cell into `build/gds/` (never
-committed); `make check` and `make` draw it first. Other targets are `make
-layout-picture` (the layout above), `make tail-sweep`, `make bandwidth-curve`
-(the two curves of section 2), `make crossings` (the corner crossings of the SIBRAIL
-corners and mismatch record) and `make block DECK=<deck>
-CORNER=<corner> [VDD=<volts>]`, which runs a block deck from `benches/blocks/`
-at one corner outside the sign-off.
+committed); `make check` and `make` draw it first. The other targets are these.
+
+| target | what it runs |
+|---|---|
+| `make model` | compiles `model/sibrail.va` into `build/model/sibrail.osdi` |
+| `make model-benches` | fits the model at tt and runs the sign-off decks on it (`benches/modelled.toml`) |
+| `make bandwidth-curve` | the model bench at the five corners, and `doc/bandwidth.png` |
+| `make crossover` | the crossover-distortion record of the model, `doc/crossover.png` |
+| `make datasheet` | the characterisation decks at the five corners and four datasheet curves |
+| `make layout-picture` | `doc/layout.png` |
+| `make tail-sweep` | the input stage alone, `doc/input_tail.png` |
+| `make crossings` | the corner crossings of the SIBRAIL corners and mismatch record |
+| `make block DECK=<deck> CORNER=<corner> [VDD=<volts>]` | a block deck from `benches/blocks/` at one corner |
 
 ## 5 Files
 
@@ -181,9 +198,13 @@ The project is laid out as follows.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with one instance a drawn unit, and the top `sibrail.spice` |
 | `layout/` | one klayout.db script a block, the top `sibrail.py`, the device-drawing functions `devices.py`, and `units.py` with the single units drawn first |
-| `benches/` | the sign-off benches (ac, offset, wakeup, startup, supply, buffer), the enable-pulse deck, their fixture, and the corner crossings |
+| `benches/` | the sign-off benches (ac, offset, wakeup, startup, supply, buffer), the enable-pulse deck, their fixture, the corner crossings, and `modelled.toml`, which runs the sign-off decks on the model |
+| `benches/model/` | the block decks of the model bench, which `measure/model.py` runs and fits |
+| `benches/datasheet/` | the characterisation decks of `make datasheet`, run through `benches/datasheet.toml` |
+| `benches/crossover/` | the model's unity-gain buffer decks of `make crossover` |
 | `benches/blocks/` | block decks run with `make block` |
-| `measure/` | the measurement code, called by each bench after its run, and the plots |
+| `measure/` | the measurement code, called by each bench after its run, the model bench (`model.py`), and the plots |
+| `model/` | the Verilog-A model `sibrail.va` |
 | `tests/` | pytest cases, with their ngspice inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the configuration of the rows (`sibrail.toml`), that of the drawn cells (`sibrail_layout.toml`), the locked limits and the pending list |
-| `doc/` | design review, design failures, the corners and mismatch record, and the plots |
+| `doc/` | the datasheet, design review, design failures, the corners and mismatch record, and the plots |
