@@ -16,9 +16,10 @@ biased, so that the output wakes cleanly in under 2.3 us at every corner.
 
 A complementary input stage drives a folded-cascode summing stage, which
 drives a Miller-compensated class-A output stage. Each main input pair has a
-quarter-scale sense pair. As one pair leaves its range near a rail, its sense
-current, mirrored 1:3, is taken from the reference of the other pair's 1:4
-tail mirror, so the surviving tail rises from It to 4 It and doubles its gm.
+quarter-scale sense pair, whose current, mirrored 1:3, is taken from the
+reference of the other pair's 1:4 tail mirror, so both tails carry It in the
+middle of the range. As one pair leaves its range near a rail, its sense
+current stops, and the surviving tail rises to 4 It and doubles its gm.
 The bias block takes 2 uA from outside on IBIAS and holds the cascode biases
 and the enable chain.
 
@@ -561,7 +562,7 @@ The rows hold for 50 kOhm to VDD/2 in parallel with 10 pF. The output stage is
 class A with a 112 uA sink, so the output falls at 7 to 8 V/us and rises at
 10 to 14 V/us into 10 pF. After a large falling step the output undershoots
 by about 0.23 V for some 50 ns at tt (the step curve), while the driver turns
-back on. A heavier load than 50 kOhm lowers VOL's margin, since the sink must
+back on. A load resistance under 50 kOhm raises VOL, since the sink must
 carry the load current at VOL. A larger capacitive load lowers the phase
 margin, which is 58.5 degrees at worst with 10 pF.
 
@@ -582,9 +583,10 @@ SIBRAIL contains no logic. EN is a CMOS-level input to two inverters in the
 bias block, whose threshold is 1.42 V at 3.0 V and 1.87 V at 5.5 V at tt, and
 1.38 V to 2.12 V over the corners (section 3.3). The measured gap between the
 rising and falling thresholds, under 25 mV, comes from the ramp's movement
-during the wake-up delay, so the input has no hysteresis to speak of. Because there is no logic, no logic
-testbench, reset test or OpenROAD flow applies to the macro. EN should be
-driven to a rail. Left floating it may leave the bias half on.
+during the wake-up delay, so the input has no hysteresis to speak of. Because
+there is no logic, no logic testbench, reset test or OpenROAD flow applies to
+the macro. EN should be driven to a rail, because a floating EN may leave the
+bias half on.
 
 5.5 Behavioural model
 ---------------------
@@ -610,13 +612,10 @@ block, or with ``[spice] osdi`` under ``signoff``. The model is fitted at
 one corner and one supply, and is meant for that corner.
 
 The model is fast enough for records that the transistors cannot afford. The
-crossover-distortion record runs it as a unity-gain buffer with the rated
-load, swinging 0.5 V to VDD - 0.5 V through both transition regions of the
-input stage.
-
-The record (``make crossover``) fits the model at tt, ss_hot and ff_cold, each
-at 3.0 V and 5.5 V, and runs it as a unity-gain buffer with the rated load on a
-sine from 0.5 V to VDD - 0.5 V at 1 kHz and at 20 kHz. The last eight cycles
+crossover-distortion record (``make crossover``) fits the model at tt, ss_hot
+and ff_cold, each at 3.0 V and 5.5 V, and runs it as a unity-gain buffer with
+the rated load on a sine from 0.5 V to VDD - 0.5 V, through both transition
+regions of the input stage, at 1 kHz and at 20 kHz. The last eight cycles
 are taken at 1024 points a cycle with a rectangular window, and the THD takes
 harmonics 2 to 10. The error at a level is the mean of the rising and falling
 crossings, so the loop's lag drops out of it, while the largest error keeps

@@ -69,7 +69,7 @@ figure in `signoff run`.
 | offset_high, sigma of 30 | at most 3 mV | 1.76 mV | no mismatch (systematic -0.13 mV) | 1.79 mV | 1.88 mV, ss_hot | 1.90 mV, ss_hot |
 | wakeup | at most 10 us | 1.73 us | 1.92 us | 1.90 us | 2.06 us, ff_hot | 2.23 us, ff_hot |
 | idd | at most 400 uA | 261 uA | 261 uA | 261 uA | (tt only) | (tt only) |
-| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | (fitted at tt, 3.3 V: 0.015 uA) | 0.015 uA | 0.018 uA, ff | 0.017 uA, ff |
+| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | 0.0001 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.015 uA | 0.018 uA, ff | 0.017 uA, ff |
 | buffer_tt, buffer | at most 5 mV | 0.45 mV | 0.42 mV | 0.43 mV | 1.83 mV, ff_hot | 1.66 mV, ff_hot |
 | ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.275, ss_hot 3.0 V | 1.284, ss_hot 3.0 V |
 | startup (own) | at most 10 us | 1.72 us | not run | 1.86 us | 2.06 us, ff_hot | 2.13 us, ff_hot |
