@@ -142,18 +142,18 @@ crossover: venv layout build/model/sibrail.osdi
 	    --table $(XO)/crossover.md --png doc/crossover.png; \
 	status=$$?; echo; cat $(XO)/crossover.md; exit $$status
 
-# A run without its fitted card, or whose ngspice fails, leaves the cause in
-# its run.log for the table.
+# Each run takes the model bench's sibrail_model.spice, the fitted card in a
+# sibrail subcircuit. A run without it, or whose ngspice fails, leaves the
+# cause in its run.log for the table.
 $(XO_SINES:%=crossover-%) crossover-$(XO_HELD): crossover-%:
 	@run=$*; fit=$${run%_*}; stimulus=$${run##*_}; dir=$(XO)/runs/$$run; \
 	mkdir -p $$dir; printf 'set ngbehavior=hsa\n' > $$dir/.spiceinit; \
-	card=$$(ls $(CURDIR)/$(XO)/fits/*/spec/model/$$fit/sibrail_fit.spice 2>/dev/null | head -n 1); \
+	card=$$(ls $(CURDIR)/$(XO)/fits/*/spec/model/$$fit/sibrail_model.spice 2>/dev/null | head -n 1); \
 	if [ -z "$$card" ]; then echo "error: no fitted card for $$fit" > $$dir/run.log; exit 0; fi; \
 	{ echo "* $$fit, $$stimulus"; \
 	  echo ".param vdd=$${fit#*_vdd_}"; \
 	  if [ $$stimulus != triangle ]; then echo ".param freq=$$stimulus"; fi; \
 	  echo ".include $$card"; \
-	  echo ".include $(CURDIR)/benches/crossover/model.spice"; \
 	  echo ".control"; echo "pre_osdi $(CURDIR)/build/model/sibrail.osdi"; echo ".endc"; } > $$dir/case.spice; \
 	deck=sine; if [ $$stimulus = triangle ]; then deck=triangle; fi; \
 	echo "crossover: $$run"; \

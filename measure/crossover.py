@@ -11,6 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .errors import MeasureError
+from .figures import format_figure
 from .raw import read_raw
 
 LOW_LEVEL          = 1.2      # V above VSS, NMOS pair fading
@@ -351,11 +352,6 @@ def figure(path, sines, model_row, transistor_row):
 
 # ---------------------------------------------------------------- command line
 
-def _number(name, value):
-    text = np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="0")
-    return f"{name} = {text}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="measure.crossover", description="Tabulate and plot the model buffer runs.")
@@ -396,9 +392,9 @@ def main(argv=None):
     lines = []
     for name, row in (("held_model_err_max_mv", model_row), ("held_transistors_err_max_mv", transistor_row)):
         if row is not None and row.error:
-            lines.append(_number(name, row.error.max_mv))
+            lines.append(format_figure(name, row.error.max_mv))
     if difference is not None:
-        lines.append(_number("held_diff_max_mv", difference * 1e3))
+        lines.append(format_figure("held_diff_max_mv", difference * 1e3))
     if lines:
         print("\n".join(lines))
 
