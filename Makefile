@@ -160,11 +160,12 @@ $(XO_SINES:%=crossover-%) crossover-$(XO_HELD): crossover-%:
 	cd $$dir && ngspice -b $(CURDIR)/benches/crossover/$$deck.sp > run.log 2>&1 || echo "ngspice exited with status $$?" >> run.log
 
 # ---------------------------------------------------------------- block decks
-# make block DECK=bias_block CORNER=ss_cold [VDD=5.5] runs benches/blocks/DECK.sp
-# in build/blocks/DECK/CORNER with a corner.spice written for it.
+# make block DECK=bias_block CORNER=ss_cold [VDD=5.5] [IBIAS=2.4u] runs
+# benches/blocks/DECK.sp in build/blocks/DECK/CORNER with a corner.spice
+# written for it. A run with VDD or IBIAS set gets a folder of its own.
 block:
 	@set -- $(corner_$(CORNER)); test -n "$$1" || { echo "unknown corner $(CORNER)"; exit 2; }; \
-	dir=build/blocks/$(DECK)/$(CORNER); mkdir -p $$dir; \
+	dir=build/blocks/$(DECK)/$(CORNER)$(if $(VDD),_$(VDD)V)$(if $(IBIAS),_$(IBIAS)A); mkdir -p $$dir; \
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$dir/.spiceinit; \
 	{ echo "* corner $(CORNER)"; \
 	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
@@ -173,7 +174,7 @@ block:
 	  echo ".include $(MODELS)/parameters_cap_$$3.spice"; \
 	  for part in global fet diodes resistors capacitors; do echo ".include $(MODELS)/models_$$part.spice"; done; \
 	  echo ".option scale=1e-6"; \
-	  echo ".temp $$4"; echo ".param vdd=$${VDD:-$$5}"; } > $$dir/corner.spice; \
+	  echo ".temp $$4"; echo ".param vdd=$${VDD:-$$5} ibias=$${IBIAS:-2u}"; } > $$dir/corner.spice; \
 	cd $$dir && ngspice -b $(CURDIR)/benches/blocks/$(DECK).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' ; \
 	! grep -qiE '^error|fatal|singular|timestep too small' run.log
 

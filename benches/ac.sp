@@ -12,7 +12,7 @@ ren  ens en 1k
 * Holds OUT at VDD/2 through the differential input with a time constant of
 * 1e9 s, so the loop is open at every frequency of the sweep.
 vcm  cm    0 0
-eerr err   0 mid out 1000
+eerr err   0 mid out 10
 rlp  err   servo 1g
 clp  servo 0 1
 einp inps  cm servo 0 0.5
@@ -22,6 +22,14 @@ vacn inna  inns dc 0 ac 0.5 180
 rinp inpa  inp 1k
 rinn inna  inn 1k
 
+* Newton's starting point: OUT where the servo holds it.
+.nodeset v(out)={vdd/2} v(servo)=0
+
+* Each step's operating point is solved first. A servo gain of 10 holds OUT
+* within a tenth of the offset of VDD/2. Where Newton lands more than 1 mV off
+* that hold (the sign of a transient fallback, whose 1 F capacitor cannot
+* settle), the point is solved again with a gain of 3, 30 and 1 in turn. The
+* ac analysis then repeats the same operating point.
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -30,17 +38,15 @@ let k = 0
 while k <= steps
   let common = k*supply/steps
   alter vcm dc = $&common
-  ac dec 20 0.1 1g
-  * A gain under 10 at 0.1 Hz is an operating point that Newton missed
-  * (the transient fallback leaves the servo unsettled): solve it again
-  * with another servo gain, which sends Newton along another path.
-  foreach gain 300 3000
-    if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
+  alter eerr gain = 10
+  op
+  foreach gain 3 30 1
+    if abs(v(out) - v(mid)) > 1e-3
       alter eerr gain = $gain
-      ac dec 20 0.1 1g
+      op
     end
   end
-  alter eerr gain = 1000
+  ac dec 20 0.1 1g
   let vcm = 0*frequency + common
   set stem = "ac_$&k"
   write {$stem}.raw frequency v(out) v(inp) v(inn) vcm

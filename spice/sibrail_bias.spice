@@ -34,13 +34,13 @@ xnm5     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=
 * ---------------------------------------------------------------- VBP and VBN
 * Unit density and length (8 uA per W=30 L=9) at 10 uA, three W=12.5 units
 * interdigitated with those of its copy
-xpd1     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
-xpd2     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
-xpd3     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+xpd1     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xpd2     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xpd3     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
 * Copy of the VBP diode, 10 uA into the VBN diode, three units as the diode
-xpm1     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
-xpm2     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
-xpm3     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=12.5  l=9    ad=3.625 as=3.625 pd=25.58 ps=25.58
+xpm1     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xpm2     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xpm3     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
 * Fold cascode density and length (W=160 L=2 for 40 uA) at 10 uA, body on
 * its source as there. The cascode holds the copy at the fold top drop,
 * which avoids a 6 % rise of the VBN current from 3 V to 5.5 V. Four W=10
@@ -58,14 +58,14 @@ xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=15    l=6    ad=
 * drop that the top sources need, and follows IBIAS, process and temperature
 * as their vdsat does (no resistor drop to go wrong when IBIAS is 20 % off).
 * W=2 L=4.5 at 3 uA holds VDD - TOP near 0.4 to 0.55 V over the corners.
-xpcd     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=4.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xpcd     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=3.8  ad=0.58  as=0.58  pd=4.58  ps=4.58
 * 1.5 copies of the IBIAS diode, 3 uA. VBN waits for VBPC through its
 * cascode, so this sink hangs on IBIAS and not on VBN.
 xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ---------------------------------------------------------------- VBNC
 * 3 uA at unit density and length
-xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.26  as=3.26  pd=23.08 ps=23.08
+xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=16.875 l=9    ad=4.8937  as=4.8937  pd=34.33 ps=34.33
 * Fold cascode density and length at 3 uA, body on its source, as in the
 * VBN feed
 xncc     VBNC  VBPC  NCF   NCF  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58
@@ -73,15 +73,15 @@ xncc     VBNC  VBPC  NCF   NCF  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=2    ad=
 * follows the mirror gate voltage over process and temperature.
 * 120 kOhm, 0.36 V at 3 uA. The fold cascodes have no body effect,
 * their bodies being on their sources.
-xrnc     VBNC  NCG   VSS        sky130_fd_pr__res_high_po     w=0.35  l=120
+xrnc     VBNC  NCG   VSS        sky130_fd_pr__res_high_po     w=0.35  l=40
 * Bottom mirror density and length (W=63 L=11.5 for 40 uA) at 3 uA
-xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4.725 l=11.5 ad=1.37  as=1.37  pd=10.03 ps=10.03
+xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3.3   l=11.5 ad=0.957 as=0.957 pd=7.18  ps=7.18
 
 * ---------------------------------------------------------------- wake-up comparator
 * CMP rises once VBP carries half its final current. The 1 uA excess then
 * charges CMP slowly, which holds ENI back until VBP has settled.
 * Quarter of a VBP unit, 2 uA once VBP has settled
-xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=7.5   l=9    ad=2.17  as=2.17  pd=15.58 ps=15.58
+xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25   l=9    ad=3.2625  as=3.2625  pd=23.08 ps=23.08
 * IBIAS diode width at twice its length, about 1 uA
 xcmp_n   CMP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 * NMOS gate capacitor of about 0.3 pF to VSS, sets the ENI delay. To VSS,

@@ -10,26 +10,26 @@
 * IF = 40 uA a side at a 0.4 V overdrive, 1350 um2 a side for offset. Ten
 * half units (W=15 L=9) a side, so that two rows of the drawn array share
 * one centroid; one instance a drawn unit, each with its own mismatch.
-xpf1a TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1b TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1c TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1d TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1e TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1f TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1g TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1h TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1i TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf1j TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2a TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2b TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2c TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2d TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2e TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2f TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2g TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2h TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2i TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xpf2j TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpf1a TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1b TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1c TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1d TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1e TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1f TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1g TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1h TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1i TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf1j TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2a TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2b TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2c TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2d TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2e TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2f TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2g TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2h TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2i TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xpf2j TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * ---------------------------------------------------------------- top cascodes
 * L=2 so that the very different drains (Y1 near 1.3 V, OUT1 up to 4.4 V)
@@ -50,8 +50,8 @@ xpc2d OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 
 * Each body on its own source, in an isolated p-well. Impact ionization in
 * the OUT1 cascode (up to 4 V drain-source at 5.5 V) then returns to BOT2
 * and is counted by the mirror, instead of leaving OUT1 as an offset.
-xnc1 Y1   VBNC BOT1 BOT1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnc2 OUT1 VBNC BOT2 BOT2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnc1 Y1   VBNC BOT1 BOT1 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnc2 OUT1 VBNC BOT2 BOT2 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ---------------------------------------------------------------- bottom mirror
 * 0.5 V overdrive at 56 uA and 730 um2 a side for offset, two units a side

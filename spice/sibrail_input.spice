@@ -87,11 +87,11 @@ xnsd4b GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42
 * the bias block: a feed error enters a mid-range tail four times over. The
 * PMOS feeds are the 270 um2 bias unit already and stay.
 xnri RP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpri RN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpri RN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=13.05 as=13.05 pd=90.58 ps=90.58
 * One bias unit (It) into each sense tail diode, which is four tail units so
 * that it sits at the main tail density
 xngi GP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpgi GN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpgi GN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * ---------------------------------------------------------------- boost mirrors
 * NMOS sense current (It/4) mirrored 1:3 into RP, so the PMOS reference

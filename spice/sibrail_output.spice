@@ -7,11 +7,11 @@
 * ---------------------------------------------------------------- driver
 * Minimum length to keep C1 small, W for about 1.2 mS at 120 uA, drawn
 * as five W=20 units
-xpda OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpdb OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpdc OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpdd OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpde OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpda OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdb OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdc OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdd OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpde OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- sink
 * 15 bias units (120 uA) as one device of three W=20 units, its source
@@ -20,8 +20,11 @@ xpde OUT OUT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xnsa OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsb OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsc OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsd OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnse OUT VBN NS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnea NS  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xneb NS  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnec NS  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- clamp
 * Holds OUT1 at VDD, so the driver is off, while ENI is low
@@ -30,7 +33,7 @@ xpk OUT1 ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * ---------------------------------------------------------------- compensation
 * Rz near 6 kOhm in series with Cc = 2 pF, two MIM units of 1 pF. The bottom
 * plates face OUT, which is driven, to keep their parasitic off OUT1.
-xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=26
+xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xcc1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcc2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
