@@ -73,12 +73,13 @@ build/model/sibrail.osdi: model/sibrail.va
 # ---------------------------------------------------------------- README curves
 # The input stage alone at tt and at the narrow overlap (ss, -40 C, 3.0 V),
 # and the open-loop bandwidth of the amplifier at tt.
-tail-sweep: venv
-	$(MAKE) --no-print-directory block DECK=input_tail CORNER=tt
-	$(MAKE) --no-print-directory block DECK=input_tail CORNER=ss_cold
+tail-sweep: venv layout
+	signoff extract signoff/sibrail_layout.toml sibrail_input
+	$(MAKE) --no-print-directory block DECK=input_tail CORNER=tt EXTRACTED=1
+	$(MAKE) --no-print-directory block DECK=input_tail CORNER=ss_cold EXTRACTED=1
 	python3 -m measure.plots tail doc/input_tail.png \
-	    "tt 3.3 V=build/blocks/input_tail/tt/input_tail.txt" \
-	    "ss -40 C 3.0 V=build/blocks/input_tail/ss_cold/input_tail.txt"
+	    "tt 3.3 V=build/blocks/input_tail/tt_extracted/input_tail.txt" \
+	    "ss -40 C 3.0 V=build/blocks/input_tail/ss_cold_extracted/input_tail.txt"
 
 # The model bench at every corner, each at its own supply: the extracted
 # amplifier's bandwidth and phase margin across common mode with the model's.
@@ -107,7 +108,7 @@ model-benches: venv layout model
 # its table in build/crossings/GROUP/spec/table.md.
 CROSS := signoff sim benches/crossings.toml
 
-crossings: venv
+crossings: venv layout
 	$(CROSS) offset wakeup buffer --samples 0 --corner ss_cold_5v5,ff_hot_3v0 --out build/crossings/supply
 	$(CROSS) ac wakeup --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --out build/crossings/passives
 	$(CROSS) ac buffer --corner sf_cold,sf_hot,fs_cold,fs_hot --out build/crossings/skew
@@ -163,9 +164,15 @@ $(XO_SINES:%=crossover-%) crossover-$(XO_HELD): crossover-%:
 # make block DECK=bias_block CORNER=ss_cold [VDD=5.5] [IBIAS=2.4u] runs
 # benches/blocks/DECK.sp in build/blocks/DECK/CORNER with a corner.spice
 # written for it. A run with VDD or IBIAS set gets a folder of its own.
+# EXTRACTED=1 gives a deck that includes input.spice the extraction of the
+# drawn input stage (signoff extract) in place of its schematic.
+INPUT_NETLIST = $(if $(EXTRACTED),build/extracted/sibrail_input.spice,spice/sibrail_input.spice)
+
 block:
 	@set -- $(corner_$(CORNER)); test -n "$$1" || { echo "unknown corner $(CORNER)"; exit 2; }; \
-	dir=build/blocks/$(DECK)/$(CORNER)$(if $(VDD),_$(VDD)V)$(if $(IBIAS),_$(IBIAS)A); mkdir -p $$dir; \
+	dir=build/blocks/$(DECK)/$(CORNER)$(if $(VDD),_$(VDD)V)$(if $(IBIAS),_$(IBIAS)A)$(if $(EXTRACTED),_extracted); mkdir -p $$dir; \
+	test -f $(INPUT_NETLIST) || { echo "no $(INPUT_NETLIST)"; exit 2; }; \
+	echo ".include $(CURDIR)/$(INPUT_NETLIST)" > $$dir/input.spice; \
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$dir/.spiceinit; \
 	{ echo "* corner $(CORNER)"; \
 	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \

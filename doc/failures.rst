@@ -91,6 +91,107 @@ to the wrong side and can release the output stage before VBP has settled. It
 is now an NMOS to VSS. The start-up deck showed no failure before the move
 (1.27 and 1.17 us at ss_cold and ff_hot); after it, 1.73 and 2.03 us.
 
+2.8 OUT1 cascode in triode at fast and hot
+------------------------------------------
+
+At ff_hot, 5.5 V, with OUT held at 0.5 V into the rated load, the driver
+(five W=20 L=0.5 units) needed only 0.71 V of source-gate voltage, so OUT1
+sat 0.71 V below VDD and the OUT1 cascode was 44 mV into triode. The top
+sources took 0.55 to 0.62 V, and the bottom cascode kept 0.068 V over its
+Vdsat with IBIAS at 2.4 uA (headroom deck, ff_hot, 5.5 V). The figures below
+come from the same deck (``make block DECK=headroom``) on the schematic.
+
+Attempt 1. A sink of five W=20 units (185 uA at tt, was 120 uA) with the
+driver at L=0.9 (was 0.5) raised the driver's source-gate voltage with OUT
+at 0.5 V to 0.996 V at 2 uA and 1.027 V at 2.4 uA, and the OUT1 cascode's
+margin to 0.31 and 0.28 V. The sink switch grew to three units for the same
+drop. The supply current at tt, 3.3 V, rose from 261 to 334 uA.
+
+Attempt 2. Widening the top sources alone to W=22.5 for a lower overdrive
+raised their current from 40 to 60 uA a side, since they share VBP with the
+bias unit. The whole VBP family (the VBP diode and its copies, the VBNC feed,
+the PMOS feeds of the input stage and the comparator's source) is now 1.5
+times wider at the same length, so the top sources carry 40 uA at a 0.32 V
+overdrive (Vdsat near 0.32 V at ff_hot, was 0.39 V).
+
+Attempt 3. The VBNC stack (120 kOhm over a bottom-mirror replica at the
+mirror's density) put the bottom cascodes' sources too high. Without the
+resistor and with a replica of W=2.3, the bottom margins at ff_hot were at
+least 0.152 V at 1.6, 2 and 2.4 uA but the mirror kept only 0.115 V at
+ss_cold. With 40 kOhm, a replica of W=3.0 left the cascode 0.122 V at 2.4 uA
+and one of W=3.4 left the mirror 0.12 V at 1.6 uA. A replica of W=3.3 with
+40 kOhm and bottom cascodes of W=80 (was 20) gives at least 0.154 V on both
+at ff_hot, 2 and 2.4 uA, and 0.154 V on the mirror at ss_cold, 3.0 V.
+
+The top drop was then set by the VBPC diode's length at ff_hot, 5.5 V
+(drop at 2 uA, drop at 2.4 uA, least top-source margin, least NMOS pair
+margin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xpcd
+     - drop at 2 uA (V)
+     - drop at 2.4 uA (V)
+     - top-source margin (V)
+     - NMOS pair margin (V)
+   * - W=2 L=3.5
+     - 0.450 to 0.514
+     - 0.497 to 0.564
+     - 0.127
+     - 0.151
+   * - W=2 L=3.8
+     - 0.483 to 0.547
+     - 0.534 to 0.601
+     - 0.161
+     - 0.145
+   * - W=2 L=4.1
+     - 0.516 to 0.580
+     - 0.570 to 0.637
+     - 0.194
+     - 0.109
+
+L=3.8 is kept. Every fold device then has at least 0.154 V over its Vdsat at
+ff_hot for OUT from 0.5 V to VDD - 0.5 V and IBIAS at 2 and 2.4 uA. The
+drop itself cannot stay inside 0.50 to 0.55 V: it rises by about 0.06 V from
+a common mode of 0 V to VDD, where the NMOS pair takes 16 uA a side from the
+top cascodes (40 down to 24 uA), and by about 0.05 V from 2 to 2.4 uA, while
+the window is 0.05 V wide. The drop is an open item of the pending list with
+these three lengths as its attempts.
+
+2.9 Phase margin under 60 degrees at fast and hot
+-------------------------------------------------
+
+After the output stage of 2.8 the least phase margin was 57.4 degrees at
+ff_hot, 5.5 V, in the upper transition, because the Rz zero sat above the
+output pole at the low-resistor corner. The ac bench over the whole
+common-mode sweep on the schematic, at the five corners and both supplies,
+gave these least margins (and the bandwidth ratio at ss_hot, 3.0 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xrz (w=1.41)
+     - least phase margin (deg)
+     - ugb_min at ss_hot, 3.0 V (MHz)
+     - ratio at ss_hot, 3.0 V
+   * - l=26 (6.0 kOhm)
+     - 57.4, ff_hot 5.5 V
+     - 4.18
+     - 1.212
+   * - l=32 (7.4 kOhm)
+     - 60.8, ff_hot 5.5 V
+     - 4.33
+     - 1.233
+   * - l=36 (8.3 kOhm)
+     - 62.9, ff_hot 3.0 V
+     - 4.46
+     - 1.251
+
+l=36 is kept. On the extraction the least margin is 61.8 degrees (ff_hot,
+5.5 V). The larger Rz lifts the bandwidth near the transitions more than at
+the floor, which raises the ratio by about 0.04.
+
 3. Benches and measurement
 ==========================
 
@@ -191,6 +292,19 @@ time constant keeps it out of the response whatever its gain. Sample 4 then
 gave a figure at the first retry. ``make`` leaves the mismatch row out, since
 it belongs to ss_hot.
 
+3.9 ac steps from the transient fallback
+----------------------------------------
+
+The retry of 3.8 tested only the gain at 0.1 Hz, so a step whose operating
+point came from ngspice's transient fallback passed with the servo half
+settled. At ff_cold, 3.0 V, 67 of 101 steps needed the fallback, and steps
+58 to 60 (common mode 1.74 to 1.80 V) gave 77 dB and 4.85 MHz between
+neighbours of 108 dB and 8.4 MHz, a false ratio of 1.76. Each step now
+solves its operating point first, with a servo gain of 10, a node set on OUT
+and a retry at gains of 3, 30 and 1 while OUT is more than 1 mV from VDD/2.
+No step at any corner now needs the fallback, and the sweep runs in about
+two thirds of the time.
+
 4. Stretch rows
 ===============
 
@@ -209,6 +323,13 @@ sources) raised the gain: on the extraction the signoff run gives 79.5 dB at
 ff_hot, 5.5 V, 83.7 dB at ff_hot, 3.0 V and 90.1 dB at ss_hot, 5.5 V. What
 remains at ff_hot is the OUT1-side cascode near the edge of saturation (2.4)
 and the minimum-length driver.
+
+Attempt 3. The headroom of 2.8 (top sources at a 0.32 V overdrive with 1.5
+times their area, the OUT1 cascode 0.28 V or more in saturation, the driver
+at L=0.9) meets the row. On the extraction the ac bench gives at least
+97.8 dB at every corner and both supplies (ff_hot, 3.0 V), 98.6 dB at ff_hot,
+5.5 V. The offset sigma over 30 samples stays at most 2.47 mV on the
+schematic (ss_cold, 0.3 V), inside the 2.5 mV budget.
 
 4.2 Bandwidth ratio over 1.2 at the slow corners
 ------------------------------------------------

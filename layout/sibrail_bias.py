@@ -14,70 +14,70 @@ from devices import snap
 # ---------------------------------------------------------------- rows
 # name, W, L, drain, gate, source
 IBIAS_ROW = [
-    ("dummy",   2,     8,    "VSS",   "VSS",   "VSS"),
-    ("xnm1",    2,     8,    "VBP",   "IBIAS", "VSS"),
-    ("xnm2",    2,     8,    "VBP",   "IBIAS", "VSS"),
-    ("xpcs",    3,     8,    "VBPC",  "IBIAS", "VSS"),
-    ("xnm3",    2,     8,    "VBP",   "IBIAS", "VSS"),
-    ("xnin",    2,     8,    "IBIAS", "IBIAS", "VSS"),
-    ("xnm4",    2,     8,    "VBP",   "IBIAS", "VSS"),
-    ("xcmp_n",  2,     16,   "CMP",   "IBIAS", "VSS"),
-    ("xnm5",    2,     8,    "VBP",   "IBIAS", "VSS"),
-    ("dummy",   2,     8,    "VSS",   "VSS",   "VSS"),
+    ("dummy",   2,      8,    "VSS",   "VSS",   "VSS"),
+    ("xnm1",    2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xnm2",    2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xpcs",    3,      8,    "VBPC",  "IBIAS", "VSS"),
+    ("xnm3",    2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xnin",    2,      8,    "IBIAS", "IBIAS", "VSS"),
+    ("xnm4",    2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xcmp_n",  2,      16,   "CMP",   "IBIAS", "VSS"),
+    ("xnm5",    2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("dummy",   2,      8,    "VSS",   "VSS",   "VSS"),
 ]
 CAP_ROW = [
-    ("xccmp",   10,    10,   "VSS",   "CMP",   "VSS"),
+    ("xccmp",   10,     10,   "VSS",   "CMP",   "VSS"),
 ]
 LOGIC_N_ROW = [
-    ("xien_n",  1,     0.5,  "ENB",   "EN",    "VSS"),
-    ("xiena_n", 1,     0.5,  "ENA",   "ENB",   "VSS"),
-    ("xsib",    2,     0.5,  "IBIAS", "ENB",   "VSS"),
-    ("xsbn",    2,     0.5,  "VBN",   "ENB",   "VSS"),
-    ("xsbnc",   2,     0.5,  "VBNC",  "ENB",   "VSS"),
-    ("xscmp",   1,     0.5,  "CMP",   "ENB",   "VSS"),
-    ("xcmp1_n", 1,     10,   "CMP1",  "CMP",   "VSS"),
-    ("xcmp2_n", 1,     4,    "CMP2",  "CMP1",  "VSS"),
-    ("xcmp3_n", 1,     0.5,  "CMP3",  "CMP2",  "VSS"),
-    ("xeni_n",  2,     0.5,  "ENI",   "CMP3",  "VSS"),
+    ("xien_n",  1,      0.5,  "ENB",   "EN",    "VSS"),
+    ("xiena_n", 1,      0.5,  "ENA",   "ENB",   "VSS"),
+    ("xsib",    2,      0.5,  "IBIAS", "ENB",   "VSS"),
+    ("xsbn",    2,      0.5,  "VBN",   "ENB",   "VSS"),
+    ("xsbnc",   2,      0.5,  "VBNC",  "ENB",   "VSS"),
+    ("xscmp",   1,      0.5,  "CMP",   "ENB",   "VSS"),
+    ("xcmp1_n", 1,      10,   "CMP1",  "CMP",   "VSS"),
+    ("xcmp2_n", 1,      4,    "CMP2",  "CMP1",  "VSS"),
+    ("xcmp3_n", 1,      0.5,  "CMP3",  "CMP2",  "VSS"),
+    ("xeni_n",  2,      0.5,  "ENI",   "CMP3",  "VSS"),
 ]
 NCG_ROW = [
-    ("xncd",    4.725, 11.5, "NCG",   "NCG",   "VSS"),
+    ("xncd",    3.3,    11.5, "NCG",   "NCG",   "VSS"),
 ]
 VBN_ROW = [
-    ("xnd",     15,    6,    "VBN",   "VBN",   "VSS"),
+    ("xnd",     15,     6,    "VBN",   "VBN",   "VSS"),
 ]
 CASCODE_ROW = [
-    ("xpmc1",   10,    2,    "VBN",   "VBPC",  "NF"),
-    ("xpmc2",   10,    2,    "VBN",   "VBPC",  "NF"),
-    ("xpmc3",   10,    2,    "VBN",   "VBPC",  "NF"),
-    ("xpmc4",   10,    2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc1",   10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc2",   10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc3",   10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc4",   10,     2,    "VBN",   "VBPC",  "NF"),
 ]
 NCF_ROW = [
-    ("xncc",    12,    2,    "VBNC",  "VBPC",  "NCF"),
+    ("xncc",    12,     2,    "VBNC",  "VBPC",  "NCF"),
 ]
 VBP_ROW = [
-    ("dummy",   12.5,  9,    "VDD",   "VDD",   "VDD"),
-    ("xpd1",    12.5,  9,    "VBP",   "VBP",   "VDD"),
-    ("xpm1",    12.5,  9,    "NF",    "VBP",   "VDD"),
-    ("xncs",    11.25, 9,    "NCF",   "VBP",   "VDD"),
-    ("xpd2",    12.5,  9,    "VBP",   "VBP",   "VDD"),
-    ("xpm2",    12.5,  9,    "NF",    "VBP",   "VDD"),
-    ("xcmp_p",  7.5,   9,    "CMP",   "VBP",   "VDD"),
-    ("xpm3",    12.5,  9,    "NF",    "VBP",   "VDD"),
-    ("xpd3",    12.5,  9,    "VBP",   "VBP",   "VDD"),
-    ("dummy",   12.5,  9,    "VDD",   "VDD",   "VDD"),
+    ("dummy",   18.75,  9,    "VDD",   "VDD",   "VDD"),
+    ("xpd1",    18.75,  9,    "VBP",   "VBP",   "VDD"),
+    ("xpm1",    18.75,  9,    "NF",    "VBP",   "VDD"),
+    ("xncs",    16.875, 9,    "NCF",   "VBP",   "VDD"),
+    ("xpd2",    18.75,  9,    "VBP",   "VBP",   "VDD"),
+    ("xpm2",    18.75,  9,    "NF",    "VBP",   "VDD"),
+    ("xcmp_p",  11.25,  9,    "CMP",   "VBP",   "VDD"),
+    ("xpm3",    18.75,  9,    "NF",    "VBP",   "VDD"),
+    ("xpd3",    18.75,  9,    "VBP",   "VBP",   "VDD"),
+    ("dummy",   18.75,  9,    "VDD",   "VDD",   "VDD"),
 ]
 LOGIC_P_ROW = [
-    ("xpcd",    2,     4.5,  "VBPC",  "VBPC",  "VDD"),
-    ("xsbpc",   2,     0.5,  "VBPC",  "ENA",   "VDD"),
-    ("xsbp",    2,     0.5,  "VBP",   "ENA",   "VDD"),
-    ("xiena_p", 2,     0.5,  "ENA",   "ENB",   "VDD"),
-    ("xien_p",  2,     0.5,  "ENB",   "EN",    "VDD"),
-    ("xcmp1_p", 2,     10,   "CMP1",  "CMP",   "VDD"),
-    ("xcmp2_p", 2,     4,    "CMP2",  "CMP1",  "VDD"),
-    ("xlat",    1,     2,    "CMP",   "CMP3",  "VDD"),
-    ("xcmp3_p", 2,     0.5,  "CMP3",  "CMP2",  "VDD"),
-    ("xeni_p",  4,     0.5,  "ENI",   "CMP3",  "VDD"),
+    ("xpcd",    2,      3.8,  "VBPC",  "VBPC",  "VDD"),
+    ("xsbpc",   2,      0.5,  "VBPC",  "ENA",   "VDD"),
+    ("xsbp",    2,      0.5,  "VBP",   "ENA",   "VDD"),
+    ("xiena_p", 2,      0.5,  "ENA",   "ENB",   "VDD"),
+    ("xien_p",  2,      0.5,  "ENB",   "EN",    "VDD"),
+    ("xcmp1_p", 2,      10,   "CMP1",  "CMP",   "VDD"),
+    ("xcmp2_p", 2,      4,    "CMP2",  "CMP1",  "VDD"),
+    ("xlat",    1,      2,    "CMP",   "CMP3",  "VDD"),
+    ("xcmp3_p", 2,      0.5,  "CMP3",  "CMP2",  "VDD"),
+    ("xeni_p",  4,      0.5,  "ENI",   "CMP3",  "VDD"),
 ]
 
 # Channel tracks, top first. Nets of the top rows take the upper tracks, so
@@ -96,12 +96,15 @@ WELL_TO_GUARD = 1.0      # n-well to the guard ring
 WELL_OVERHEAD = 1.04     # device outline to n-well edge inside a tap ring
 RING_DROP     = 1.54     # top diffusion to the bottom of its ring metal
 RES_CLEAR     = 0.6      # resistor implant to the guard ring
-RES_SEGMENTS  = 10
+RES_W, RES_L  = 0.35, 40
+RES_SEGMENTS  = 4
 RES_GAP       = 0.6
 
-# The EN pad sits in this gap. Its width also sets the offset of the logic
-# rows, which keeps their channel lines apart: check met2 after changing it.
+# The EN pad sits in PAD_GAP. The gap and LOGIC_SHIFT set the offset between
+# the two logic rows, which keeps their channel lines apart: check met2 after
+# changing either, or the length of a device in the logic rows.
 PAD_GAP       = 3.2
+LOGIC_SHIFT   = 0.7
 
 
 def box(x1, y1, x2, y2):
@@ -213,7 +216,7 @@ def draw(layout):
     ncf = row(cell, x, y, NCF_ROW, "pfet", "bottom")
     x = right_of(outline(ncf), 2 * WELL_OVERHEAD + WELL_GAP)
     mirror = row(cell, x, y, VBP_ROW, "pfet", "bottom")
-    x = right_of(outline(mirror), GROUP_GAP)
+    x = right_of(outline(mirror), GROUP_GAP + LOGIC_SHIFT)
     logic_p = row(cell, x, y, LOGIC_P_ROW, "pfet", "bottom")
 
     # wells
@@ -223,7 +226,7 @@ def draw(layout):
 
     # VBNC resistor, heads level with the ring metal
     x = snap(vdd_well.extent.right + WELL_GAP + 0.4)
-    resistor = dv.res_high_po(cell, x, snap(y - RING_DROP + 2.08), 0.35, 120, RES_SEGMENTS, RES_GAP)
+    resistor = dv.res_high_po(cell, x, snap(y - RING_DROP + 2.08), RES_W, RES_L, RES_SEGMENTS, RES_GAP)
 
     # NCG diode under the resistor
     ncg = row(cell, snap(resistor["extent"].left + 0.2), 0, NCG_ROW, "nfet", "top")

@@ -12,9 +12,10 @@ from devices import column, grow, pad, snap, span, strip_via, track, via, wire
 
 
 # ---------------------------------------------------------------- placement (um)
-SOURCE_W, SOURCE_L = 15, 9           # top source unit
+SOURCE_W, SOURCE_L = 22.5, 9         # top source unit
 CASCODE_W, CASCODE_L = 40, 2         # top cascode unit
-BOTTOM_W, BOTTOM_L = 20, 1           # bottom cascode
+BOTTOM_W, BOTTOM_L = 20, 1           # bottom cascode finger
+BOTTOM_NF = 4                        # fingers, merged into one W=80 by LVS
 MIRROR_W, MIRROR_L = 31.5, 11.5      # bottom mirror unit
 
 WELL_SPACE = 2.0                     # n-wells on different nets
@@ -71,15 +72,16 @@ def draw(layout):
     source_pitch = SOURCE_L + 0.98
     cascode_pitch = CASCODE_L + 0.98
     mirror_pitch = MIRROR_L + 0.98
+    bottom_width = BOTTOM_NF * (BOTTOM_L + 0.29) + 0.69
 
     # band columns, left to right
     cascode_left = RING_OVERHEAD
     cascode_width = 4 * cascode_pitch
     iso_left = cascode_left + cascode_width + RING_OVERHEAD + DEEP_SPACE + ISO_OVERHEAD
-    mirror_left = iso_left + BOTTOM_L + 0.98 + ISO_OVERHEAD + 1.0 + 0.71
+    mirror_left = iso_left + bottom_width + ISO_OVERHEAD + 1.0 + 0.71
     mirror_width = len(MIRROR_ROW) * mirror_pitch + len(MIRROR_BREAKS) * TAP_COLUMN
     iso_right = mirror_left + mirror_width + 0.71 + 1.0 + ISO_OVERHEAD
-    cascode_right = iso_right + BOTTOM_L + 0.98 + ISO_OVERHEAD + DEEP_SPACE + RING_OVERHEAD
+    cascode_right = iso_right + bottom_width + ISO_OVERHEAD + DEEP_SPACE + RING_OVERHEAD
     centre = (cascode_left + cascode_right + cascode_width) / 2
 
     # track heights
@@ -104,7 +106,7 @@ def draw(layout):
     # bottom cascodes, each in its own isolated p-well
     bottoms = []
     for left in (iso_left, iso_right):
-        unit = dv.mos(cell, snap(left + 0.2), bottom_y, "nfet", BOTTOM_W, BOTTOM_L, gate="bottom")
+        unit = dv.mos(cell, snap(left + 0.2), bottom_y, "nfet", BOTTOM_W, BOTTOM_L, nf=BOTTOM_NF, gate="bottom")
         body, well = dv.isolation(cell, grow(unit.bbox, bottom=PLATE_ROOM))
         strip = unit.sources[0]
         wire(cell, "met1", body.sides["left"].left, bottom_y + 2.0, strip.right, bottom_y + 3.0)
@@ -198,8 +200,10 @@ def draw(layout):
     for side, (unit, body, well) in enumerate(bottoms):
         y_source = (y_bot1, y_bot2)[side]
         y_drain = (y_y1, y_out1)[side]
-        strip_via(cell, unit.sources[0], y_source, 0.8)
-        strip_via(cell, unit.drains[0], y_drain, 0.8)
+        for strip in unit.sources:
+            strip_via(cell, strip, y_source, 0.8)
+        for strip in unit.drains:
+            strip_via(cell, strip, y_drain, 0.8)
         bar = unit.gates[0]
         gate = wire(cell, "met1", bar.left, body.sides["bottom"].top + 0.2, bar.right, bar.top)
         x = (gate.left + gate.right) / 2
@@ -236,8 +240,8 @@ def draw(layout):
     wire(cell, "hvi", edge.left, edge.bottom, edge.right, edge.top)
 
     # left edge; BOT1 runs on to the end of BOT2 so that both carry the same wire
-    bot_end = bottoms[1][0].sources[0].right
-    for net, y in (("TOP1", row_y[1] + 6.0), ("TOP2", row_y[0] + 10.0), ("BOT1", y_bot1), ("BOT2", y_bot2)):
+    bot_end = bottoms[1][0].sources[-1].right
+    for net, y in (("TOP1", row_y[0] + 6.0), ("TOP2", row_y[0] + 10.0), ("BOT1", y_bot1), ("BOT2", y_bot2)):
         box = pad(cell, edge.left + 0.5, y - 1.0, 2.0, net)
         if net == "TOP1":
             track(cell, box.left, top1_x, y, 0.8)

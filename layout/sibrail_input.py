@@ -11,6 +11,30 @@ import devices as dv
 from devices import snap
 
 
+# ---------------------------------------------------------------- device sizes
+# W and L (um) of each group's units, as in spice/sibrail_input.spice. A row's
+# height follows its widest group.
+SIZES = {
+    "pair_p":       (18, 5.5),   # xmp1a..xmp2b
+    "pair_n":       (8,  6),     # xmn1a..xmn2b
+    "sense_p":      (12, 5.5),   # xsp1, xsp2
+    "sense_n":      (8,  6),     # xsn1, xsn2
+    "tail_p":       (40, 1),     # xpt1..xpt4, xprd
+    "sense_tail_p": (40, 3),     # xpsta..xpstc, xpsd1a..xpsd4c
+    "tail_n":       (14, 1),     # xnt1..xnt4, xnrd
+    "sense_tail_n": (21, 3),     # xnsta, xnstb, xnsd1a..xnsd4b
+    "boost_p":      (30, 6),     # xpkd, xpk1..xpk3
+    "boost_n":      (12, 6),     # xnkd, xnk1..xnk3
+    "feed_p":       (42.3, 9),   # xpri, xpgi
+    "feed_n":       (12, 6),     # xnri, xngi
+}
+
+
+def width(*groups):
+    return max(SIZES[group][0] for group in groups)
+
+
+# ---------------------------------------------------------------- spacing (um)
 TRACK = 0.4          # met2 track and met1 wire width
 PITCH = 0.8          # track and wire pitch
 NWELL_GAP = 2.5      # n-wells on different nets
@@ -223,7 +247,8 @@ def draw(layout):
     routes.channel("INN", PITCH)
     routes.channel("VDD", 2 * PITCH)
     left = 2 * PITCH + TRACK + 1.0
-    column_width = 4 * (6 + 0.98) + 2 * ISOLATION
+    longest = max(SIZES[pair][1] for pair in ("pair_p", "pair_n", "sense_p", "sense_n"))
+    column_width = 4 * (longest + 0.98) + 2 * ISOLATION
     centre = snap(left + column_width / 2)
     channel_x = snap(left + column_width + 1.0)
     order = ["BOT1", "BOT2", "TOP1", "TOP2", "SP", "KN", "KP", "SN",
@@ -235,9 +260,9 @@ def draw(layout):
 
     # NMOS tails, lower row
     y4 = 0
-    nt, _, end = row(cell, x, y4, "nfet", 14, 1, "DAARAAD",
+    nt, _, end = row(cell, x, y4, "nfet", *SIZES["tail_n"], "DAARAAD",
                      {"A": ("RN", "TN", "VSS"), "R": ("RN", "RN", "VSS"), "D": "VSS"})
-    ns, _, _ = row(cell, end, y4, "nfet", 21, 3, "DBBABBBBABBD",
+    ns, _, _ = row(cell, end, y4, "nfet", *SIZES["sense_tail_n"], "DBBABBBBABBD",
                    {"A": ("GN", "SN", "VSS"), "B": ("GN", "GN", "VSS"), "D": "VSS"})
     levels4 = {name: snap(y4 + 1 + 2 * i) for i, name in enumerate(["VSS", "TN", "RN", "SN", "GN"])}
     hookup(routes, nt, levels4, {"RN": 0})
@@ -246,11 +271,11 @@ def draw(layout):
     exits(routes, ns, levels4, {"GN": 0}, ["SN", "GN"])
 
     # boost mirror and feeds, upper NMOS row
-    strip_y = snap(y4 + 21 + ABOVE + 0.3)
+    strip_y = snap(y4 + width("tail_n", "sense_tail_n") + ABOVE + 0.3)
     y3 = snap(strip_y + TAP + 0.3 + BELOW)
-    nk, _, end = row(cell, x, y3, "nfet", 12, 6, "DARAAD",
+    nk, _, end = row(cell, x, y3, "nfet", *SIZES["boost_n"], "DARAAD",
                      {"R": ("KN", "KN", "VSS"), "A": ("KN", "RN", "VSS"), "D": "VSS"})
-    nf, _, _ = row(cell, end, y3, "nfet", 12, 6, "DABD",
+    nf, _, _ = row(cell, end, y3, "nfet", *SIZES["feed_n"], "DABD",
                    {"A": ("VBN", "RP", "VSS"), "B": ("VBN", "GP", "VSS"), "D": "VSS"})
     levels3 = {name: snap(y3 + 1 + 1.6 * i) for i, name in enumerate(["VSS", "KN", "RN", "RP", "GP"])}
     gates3 = {"KN": 0, "VBN": 1}
@@ -258,7 +283,9 @@ def draw(layout):
     hookup(routes, nf, levels3, gates3)
     exits(routes, nk, levels3, gates3, ["KN"])
     exits(routes, nf, levels3, gates3, ["RN", "RP", "GP", "VBN"])
-    nbox = outline(nt + ns) + outline(nk + nf, high=gate_span(nf, gates3)[1])
+    nbox = outline(nt + ns)
+    for units in (nk, nf):
+        nbox += outline(units, high=gate_span(units, gates3)[1])
     nring = dv.tap_ring(cell, nbox, "p")
 
     # the lower row is too tall for the ring alone to tap it
@@ -271,9 +298,10 @@ def draw(layout):
 
     # PMOS boost mirror and feeds, lower PMOS row
     y2 = snap(nring.outer.top + 2.0 + RING + BELOW + 0.1)
-    pk, columns2, end = row(cell, x, y2, "pfet", 30, 6, "DAR|AAD|",
+    height2 = width("boost_p", "feed_p")
+    pk, columns2, end = row(cell, x, y2, "pfet", *SIZES["boost_p"], "DAR|AAD|",
                             {"R": ("KP", "KP", "VDD"), "A": ("KP", "RP", "VDD"), "D": "VDD"})
-    pf, more, _ = row(cell, end, y2, "pfet", 30, 9, "DA|BD",
+    pf, more, _ = row(cell, end, y2, "pfet", *SIZES["feed_p"], "DA|BD",
                       {"A": ("VBP", "RN", "VDD"), "B": ("VBP", "GN", "VDD"), "D": "VDD"})
     columns2 += more
     levels2 = {name: snap(y2 + 1 + 3 * i) for i, name in enumerate(["VDD", "KP", "RP", "RN", "GN"])}
@@ -284,45 +312,45 @@ def draw(layout):
     exits(routes, pf, levels2, gates2, ["RN", "GN", "VBP"])
 
     # PMOS tails, upper PMOS row
-    y1 = snap(y2 + 30 + TWO_GATES + 0.3 + BELOW)
-    pt, columns1, end = row(cell, x, y1, "pfet", 40, 1, "DAARAAD|",
+    y1 = snap(y2 + height2 + TWO_GATES + 0.3 + BELOW)
+    pt, columns1, end = row(cell, x, y1, "pfet", *SIZES["tail_p"], "DAARAAD|",
                             {"A": ("RP", "TP", "VDD"), "R": ("RP", "RP", "VDD"), "D": "VDD"})
-    ps, more, _ = row(cell, end, y1, "pfet", 40, 3, "DBBABB|BBABB|BBABBD",
+    ps, more, _ = row(cell, end, y1, "pfet", *SIZES["sense_tail_p"], "DBBABB|BBABB|BBABBD",
                       {"A": ("GP", "SP", "VDD"), "B": ("GP", "GP", "VDD"), "D": "VDD"})
     columns1 += more
     gates1 = {"RP": 0, "GP": 1}
-    top_track = gate_span(ps, gates1)[1]
+    top_track = max(gate_span(pt, gates1)[1], gate_span(ps, gates1)[1])
     vbox = outline(pk + pf) + outline(pt + ps, high=top_track + 1.0)
     top = snap(vbox.top + RING)
 
     # input pairs along the left column, the PMOS pair level with the tails
     tp_roles = {"A": ("INP", "BOT2", "TP"), "B": ("INN", "BOT1", "TP"), "D": "TP"}
-    tp_box, tp_levels = quad(cell, routes, start(centre, 5.5, 4), snap(top - RING),
-                             "pfet", 18, 5.5, tp_roles, ["BOT1", "BOT2"], "TP")
+    tp_box, tp_levels = quad(cell, routes, start(centre, SIZES["pair_p"][1], 4), snap(top - RING),
+                             "pfet", *SIZES["pair_p"], tp_roles, ["BOT1", "BOT2"], "TP")
     tp_ring = dv.tap_ring(cell, tp_box, "n")
     for y in tp_levels:
         routes.ring("TP", tp_ring, y)
 
     sp_roles = {"A": ("INP", "KN", "SP"), "B": ("INN", "KN", "SP"), "D": "SP"}
-    sp_box, sp_body = pair(cell, routes, start(centre, 5.5, 4),
+    sp_box, sp_body = pair(cell, routes, start(centre, SIZES["sense_p"][1], 4),
                            snap(tp_ring.extent.bottom - NWELL_GAP - RING),
-                           "pfet", 9, 5.5, sp_roles, "KN", "SP")
+                           "pfet", *SIZES["sense_p"], sp_roles, "KN", "SP")
     sp_ring = dv.tap_ring(cell, sp_box, "n")
     routes.ring("SP", sp_ring, sp_body)
     routes.reach("SP", sp_body)
 
     tn_roles = {"A": ("INP", "TOP2", "TN"), "B": ("INN", "TOP1", "TN"), "D": "TN"}
-    tn_box, tn_levels = quad(cell, routes, start(centre, 6, 4),
-                             snap(nring.extent.bottom + ISOLATION + quad_height(8)),
-                             "nfet", 8, 6, tn_roles, ["TOP1", "TOP2"], "TN")
+    tn_box, tn_levels = quad(cell, routes, start(centre, SIZES["pair_n"][1], 4),
+                             snap(nring.extent.bottom + ISOLATION + quad_height(SIZES["pair_n"][0])),
+                             "nfet", *SIZES["pair_n"], tn_roles, ["TOP1", "TOP2"], "TN")
     tn_body, tn_well = dv.isolation(cell, tn_box)
     for y in tn_levels:
         routes.ring("TN", tn_body, y)
 
     sn_roles = {"A": ("INP", "KP", "SN"), "B": ("INN", "KP", "SN"), "D": "SN"}
-    sn_box, sn_body_y = pair(cell, routes, start(centre, 6, 4),
+    sn_box, sn_body_y = pair(cell, routes, start(centre, SIZES["sense_n"][1], 4),
                              snap(sp_ring.extent.bottom - DNW_NWELL_GAP - ISOLATION),
-                             "nfet", 4, 6, sn_roles, "KP", "SN")
+                             "nfet", *SIZES["sense_n"], sn_roles, "KP", "SN")
     sn_body, sn_well = dv.isolation(cell, sn_box)
     assert sn_well.extent.bottom - tn_well.extent.top >= DNW_GAP
     routes.ring("SN", sn_body, sn_body_y)
@@ -349,7 +377,7 @@ def draw(layout):
         side = tap_strip(cell, db.DBox(column, snap(y1 - BELOW), snap(column + TAP), vring.inner.top), "n")
         routes.side("VDD", side, levels1["VDD"])
     for column in columns2:
-        side = tap_strip(cell, db.DBox(column, vring.inner.bottom, snap(column + TAP), snap(y2 + 30 + ABOVE)), "n")
+        side = tap_strip(cell, db.DBox(column, vring.inner.bottom, snap(column + TAP), snap(y2 + height2 + ABOVE)), "n")
         routes.side("VDD", side, levels2["VDD"])
 
     # TN from its tail row straight across to the pair's body ring

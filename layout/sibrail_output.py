@@ -13,9 +13,10 @@ from devices import column, grow, pad, snap, span, strip_via, track, via, wire
 
 # ---------------------------------------------------------------- placement (um)
 UNIT_W = 20                          # width of every split unit
-DRIVER_L, SINK_L, SWITCH_L = 0.5, 2, 0.5
+DRIVER_L, SINK_L, SWITCH_L = 0.9, 2, 0.5
+DRIVERS, SINKS, SWITCHES = 5, 5, 3
 CLAMP_W, CLAMP_L = 4, 0.5
-RZ_W, RZ_L = 1.41, 26
+RZ_W, RZ_L = 1.41, 36
 CC_SIDE = 22.2
 CC_PITCH = CC_SIDE + 0.84            # two units on one bottom plate
 
@@ -52,17 +53,18 @@ def draw(layout):
     # driver and clamp in one VDD n-well, clamp at the right end
     x = rz_right + 1.0 + 1.04 + 0.2
     pitch = DRIVER_L + 0.98
-    drivers = [dv.mos(cell, snap(x + i * pitch), 0, "pfet", UNIT_W, DRIVER_L, gate="bottom") for i in range(5)]
-    clamp = dv.mos(cell, snap(x + 5 * pitch), 0, "pfet", CLAMP_W, CLAMP_L, gate="bottom")
+    drivers = [dv.mos(cell, snap(x + i * pitch), 0, "pfet", UNIT_W, DRIVER_L, gate="bottom")
+               for i in range(DRIVERS)]
+    clamp = dv.mos(cell, snap(x + DRIVERS * pitch), 0, "pfet", CLAMP_W, CLAMP_L, gate="bottom")
     well = dv.tap_ring(cell, grow(span(drivers + [clamp]), bottom=PLATE_ROOM), "n")
 
     # switch then sink in one substrate ring
     x = well.extent.right + 1.0 + 0.71 + 0.2
     switches = [dv.mos(cell, snap(x + i * (SWITCH_L + 0.98)), 0, "nfet", UNIT_W, SWITCH_L, gate="bottom")
-                for i in range(2)]
+                for i in range(SWITCHES)]
     x = switches[-1].bbox.right + 0.2
     sinks = [dv.mos(cell, snap(x + i * (SINK_L + 0.98)), 0, "nfet", UNIT_W, SINK_L, gate="bottom")
-             for i in range(3)]
+             for i in range(SINKS)]
     ring = dv.tap_ring(cell, grow(span(switches + sinks), bottom=PLATE_ROOM), "p")
 
     # Cc above the device row, two units on one bottom plate

@@ -32,15 +32,16 @@ xnm4     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=
 xnm5     VBP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- VBP and VBN
-* Unit density and length (8 uA per W=30 L=9) at 10 uA, three W=12.5 units
-* interdigitated with those of its copy
-xpd1     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xpd2     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xpd3     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+* Unit density and length (8 uA per W=45 L=9) at 10 uA, three W=18.75 units
+* interdigitated with those of its copy. The whole VBP family runs at a 0.32 V
+* overdrive, 1.5 times its first width, for the fold's top sources.
+xpd1     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75 l=9    ad=5.438 as=5.438 pd=38.08 ps=38.08
+xpd2     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75 l=9    ad=5.438 as=5.438 pd=38.08 ps=38.08
+xpd3     VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75 l=9    ad=5.438 as=5.438 pd=38.08 ps=38.08
 * Copy of the VBP diode, 10 uA into the VBN diode, three units as the diode
-xpm1     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xpm2     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
-xpm3     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75  l=9    ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xpm1     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75 l=9    ad=5.438 as=5.438 pd=38.08 ps=38.08
+xpm2     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75 l=9    ad=5.438 as=5.438 pd=38.08 ps=38.08
+xpm3     NF    VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=18.75 l=9    ad=5.438 as=5.438 pd=38.08 ps=38.08
 * Fold cascode density and length (W=160 L=2 for 40 uA) at 10 uA, body on
 * its source as there. The cascode holds the copy at the fold top drop,
 * which avoids a 6 % rise of the VBN current from 3 V to 5.5 V. Four W=10
@@ -57,7 +58,7 @@ xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=15    l=6    ad=
 * One PMOS diode at high density: its VSG exceeds the fold cascode's by the
 * drop that the top sources need, and follows IBIAS, process and temperature
 * as their vdsat does (no resistor drop to go wrong when IBIAS is 20 % off).
-* W=2 L=4.5 at 3 uA holds VDD - TOP near 0.4 to 0.55 V over the corners.
+* W=2 L=3.8 at 3 uA holds VDD - TOP at 0.48 to 0.55 V at ff_hot, 5.5 V.
 xpcd     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=3.8  ad=0.58  as=0.58  pd=4.58  ps=4.58
 * 1.5 copies of the IBIAS diode, 3 uA. VBN waits for VBPC through its
 * cascode, so this sink hangs on IBIAS and not on VBN.
@@ -65,23 +66,25 @@ xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=
 
 * ---------------------------------------------------------------- VBNC
 * 3 uA at unit density and length
-xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=16.875 l=9    ad=4.8937  as=4.8937  pd=34.33 ps=34.33
+xncs     NCF   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=16.875 l=9   ad=4.894 as=4.894 pd=34.33 ps=34.33
 * Fold cascode density and length at 3 uA, body on its source, as in the
 * VBN feed
 xncc     VBNC  VBPC  NCF   NCF  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58
-* VBNC sits 0.36 V above the gate of a bottom mirror replica, so BOT
-* follows the mirror gate voltage over process and temperature.
-* 120 kOhm, 0.36 V at 3 uA. The fold cascodes have no body effect,
+* VBNC sits 0.12 V above the gate of a bottom mirror replica, so BOT
+* follows the mirror gate voltage over process, temperature and IBIAS.
+* 40 kOhm, 0.12 V at 3 uA. The fold cascodes have no body effect,
 * their bodies being on their sources.
 xrnc     VBNC  NCG   VSS        sky130_fd_pr__res_high_po     w=0.35  l=40
-* Bottom mirror density and length (W=63 L=11.5 for 40 uA) at 3 uA
+* Bottom mirror length at 1.4 times its density (W=63 L=11.5 for 40 uA),
+* which with the resistor splits the room under the NMOS threshold between
+* the bottom cascode and the mirror
 xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3.3   l=11.5 ad=0.957 as=0.957 pd=7.18  ps=7.18
 
 * ---------------------------------------------------------------- wake-up comparator
 * CMP rises once VBP carries half its final current. The 1 uA excess then
 * charges CMP slowly, which holds ENI back until VBP has settled.
 * Quarter of a VBP unit, 2 uA once VBP has settled
-xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25   l=9    ad=3.2625  as=3.2625  pd=23.08 ps=23.08
+xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.263 as=3.263 pd=23.08 ps=23.08
 * IBIAS diode width at twice its length, about 1 uA
 xcmp_n   CMP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 * NMOS gate capacitor of about 0.3 pF to VSS, sets the ENI delay. To VSS,

@@ -7,9 +7,12 @@
 .subckt sibrail_fold TOP1 TOP2 BOT1 BOT2 OUT1 VBP VBPC VBNC VDD VSS
 
 * ---------------------------------------------------------------- top sources
-* IF = 40 uA a side at a 0.4 V overdrive, 1350 um2 a side for offset. Ten
-* half units (W=15 L=9) a side, so that two rows of the drawn array share
-* one centroid; one instance a drawn unit, each with its own mismatch.
+* IF = 40 uA a side at a 0.32 V overdrive, so that a 0.50 to 0.55 V drop
+* leaves 0.15 V over Vdsat at ff_hot and the output resistance up from OUT1
+* holds 90 dB. 2030 um2 a side, 1.5 times the first area, which also lowers
+* their share of the offset. Ten half units (W=22.5 L=9) a side, so that two
+* rows of the drawn array share one centroid; one instance a drawn unit,
+* each with its own mismatch.
 xpf1a TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xpf1b TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xpf1c TOP1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
@@ -47,6 +50,8 @@ xpc2c OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 
 xpc2d OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---------------------------------------------------------------- bottom cascodes
+* W=80 for an overdrive near 0.1 V at 56 uA, so that BOT and the cascode
+* share the room under the NMOS threshold at ff_hot with IBIAS at 2.4 uA.
 * Each body on its own source, in an isolated p-well. Impact ionization in
 * the OUT1 cascode (up to 4 V drain-source at 5.5 V) then returns to BOT2
 * and is counted by the mirror, instead of leaving OUT1 as an offset.

@@ -27,11 +27,15 @@ xmn2a TOP1 INN TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.
 xmn2b TOP1 INN TN TN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- sense pairs
-* Quarter-scale copies of the main pairs, drains joined into the boost diodes
-xsp1 KN INP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=9 l=5.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xsp2 KN INN SP SP sky130_fd_pr__pfet_g5v0d10v5 w=9 l=5.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xsn1 KP INP SN SN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn2 KP INN SN SN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Near quarter-scale copies of the main pairs, drains joined into the boost
+* diodes. Drawn wider than a quarter (W=12 PMOS, W=8 NMOS), so that each fades
+* a little after its main pair and the boost arrives as that pair goes; at a
+* quarter both pairs briefly conduct at full strength and the bandwidth
+* peaks in each transition.
+xsp1 KN INP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=12 l=5.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsp2 KN INN SP SP sky130_fd_pr__pfet_g5v0d10v5 w=12 l=5.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsn1 KP INP SN SN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn2 KP INN SN SN sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- PMOS tails
 * Unit W=40 L=1, 2 uA at It and 8 uA boosted, saturating near 0.12 V there.
@@ -85,13 +89,14 @@ xnsd4b GN GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21 l=3 ad=6.09 as=6.09 pd=42
 * It = 8 uA into each tail reference, a full bias unit. The NMOS feeds are
 * W=12 L=6, nine times the first W=4 L=2 at its W/L, as is their master in
 * the bias block: a feed error enters a mid-range tail four times over. The
-* PMOS feeds are the 270 um2 bias unit already and stay.
+* PMOS feeds are 6 % narrower than a VBP unit (W=45), which centres both
+* mid-range tails at tt against the L=1 PMOS tail mirror's drain error.
 xnri RP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpri RN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xpri RN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=42.3 l=9 ad=12.267 as=12.267 pd=85.18 ps=85.18
 * One bias unit (It) into each sense tail diode, which is four tail units so
 * that it sits at the main tail density
 xngi GP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpgi GN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xpgi GN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=42.3 l=9 ad=12.267 as=12.267 pd=85.18 ps=85.18
 
 * ---------------------------------------------------------------- boost mirrors
 * NMOS sense current (It/4) mirrored 1:3 into RP, so the PMOS reference

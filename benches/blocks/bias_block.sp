@@ -21,7 +21,7 @@ vlow  low   0  1
 * ---------------------------------------------------------------- IBIAS and EN
 * EN is high from 3 us to 13 us
 vsib  sib   0      {vdd}
-iib   sib   ibias  2u
+iib   sib   ibias  {ibias}
 ven   enp   0      pulse(0 {vdd} 3u 10n 10n 10u 30u)
 ren   enp   en     1k
 

@@ -18,7 +18,7 @@ vdfold  vdd    vdf  0
 vdout   vdd    vdo  0
 vmid    mid    0    {vdd/2}
 vib     vib    0    {vdd}
-iib     vib    ibias 2u
+iib     vib    ibias {ibias}
 ven     en     0    {vdd}
 
 * ---------------------------------------------------------------- servo

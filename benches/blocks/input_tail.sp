@@ -3,7 +3,7 @@ input stage tail currents and gm against common mode
 * input_tail.sp  input stage alone, tails and gm over common mode
 * ============================================================================
 .include corner.spice
-.include ../../spice/sibrail_input.spice
+.include input.spice
 
 * ---------------------------------------------------------------- supplies
 vdd  vdd 0 {vdd}
@@ -13,10 +13,10 @@ einp inp cm dif 0 0.5
 einn inn cm dif 0 -0.5
 
 * ---------------------------------------------------------------- bias stand-ins
-* unit diodes fed from ideal sources, as the bias block makes them
-xnb vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit diodes fed from ideal sources, at the feeds' size and density
+xnb vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 ibn vdd vbn 8u
-xpb vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpb vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=13.05 as=13.05 pd=90.58 ps=90.58
 ibp vbp 0 8u
 
 * ---------------------------------------------------------------- fold stand-ins
