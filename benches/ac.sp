@@ -24,6 +24,9 @@ rinn inna  inn 1k
 
 * Newton's starting point: OUT where the servo holds it.
 .nodeset v(out)={vdd/2} v(servo)=0
+* More direct Newton iterations before gmin and source stepping, which at
+* the default of 100 left steps at 5.5 V to the transient fallback.
+.option itl1=1000
 
 * Each step's operating point is solved first. A servo gain of 10 holds OUT
 * within a tenth of the offset of VDD/2. Where Newton lands more than 1 mV off

@@ -10,8 +10,10 @@ offset rows do not reach: supply and temperature crossed, passives against
 transistors, the skewed processes, the bias current 20 % off, the enable pulse,
 power-up, the offset over 300 samples and the bandwidth ratio over mismatch.
 Each was run once outside CI and is recorded here with its figures, failures
-too. All but the 300-sample offset run are on the schematic with the estimated
-wire loads of the time; that one is on the extraction of the drawn amplifier. Each fix is a
+too. The crossings, the IBIAS cases and the enable pulse are on the
+extraction of the drawn amplifier as it now stands, as is the 300-sample
+offset run of an earlier drawing; the ratio over 30 samples of section 2.5 and
+the fixes of section 2.1 are on the schematic of the time. Each fix is a
 note in the design failure record (SIBRAIL design failures), and the runs on
 the drawn amplifier are in the README's table.
 
@@ -23,9 +25,9 @@ the drawn amplifier are in the README's table.
      - command
      - circuit
    * - crossings
-     - ``make crossings`` (groups supply, passives, skew, ibias, enpulse;
-       tables in ``build/crossings/GROUP/spec/table.md``)
-     - schematic of commit 8712efc, after the fixes of section 2
+     - ``make crossings`` (groups supply, passives, skew, ibias, enpulse,
+       startup; tables in ``build/crossings/GROUP/spec/table.md``)
+     - extraction of the drawn amplifier (``make layout``)
    * - budget
      - ``make block DECK=budget CORNER=<corner>``
      - schematic operating point of the whole amplifier
@@ -38,7 +40,10 @@ the drawn amplifier are in the README's table.
      - schematic of commit 8712efc; now the own row ``ugb_ratio_mismatch``
    * - enable pulse
      - ``make crossings`` (group enpulse)
-     - schematic of commit 8712efc
+     - extraction of the drawn amplifier
+   * - headroom
+     - ``make block DECK=headroom CORNER=<corner> [IBIAS=2.4u]``
+     - schematic operating points with OUT held low, mid and high
    * - start-up
      - ``signoff sim signoff/sibrail.toml startup``
      - schematic of commit 8712efc; now the own row ``startup``
@@ -66,12 +71,14 @@ drop at ss_hot, 3.0 V, against the headroom budget. What remains at ff_hot is
 the OUT1-side cascode: with the driver's VSG only 0.83 V at ff_hot, OUT1 sits
 at 4.67 V and that cascode's VDS (0.203 V) is barely above its VDSAT
 (0.191 V). The buffer error stays 3.7 times tt's; it is within the 5 mV row
-at every corner.
+at every corner. Section 2.7 gives that cascode its margin (0.28 V or more);
+the buffer error at ff_hot is now 1.16 mV on the extraction.
 
-2.2 Bias current 20 % off (R12)
--------------------------------
+2.2 Bias current 20 % off (R12, R25)
+------------------------------------
 
-IBIAS at 1.6 uA and 2.4 uA, ac, buffer and wake-up (crossings, group ibias).
+IBIAS at 1.6 uA and 2.4 uA, ac, buffer and wake-up (crossings, group ibias,
+on the extraction of the drawn amplifier; ss_hot at 3.0 V, ff_hot at 5.5 V).
 
 .. list-table::
    :header-rows: 1
@@ -84,48 +91,52 @@ IBIAS at 1.6 uA and 2.4 uA, ac, buffer and wake-up (crossings, group ibias).
      - buffer mV
      - wake-up us
    * - ss_hot, 1.6 uA
-     - 3.63
-     - 1.186
-     - 67.8
-     -
-     - 0.66
-     - 2.27
+     - 3.68
+     - 1.165
+     - 73.3
+     - 98.3
+     - 0.48
+     - 2.70
    * - ss_hot, 2.4 uA
-     - 4.40
-     - 1.287
-     - 73.8
-     - 83.7
-     - 0.46
-     - 1.61
+     - 4.67
+     - 1.194
+     - 78.6
+     - 98.8
+     - 0.34
+     - 1.98
    * - ff_hot, 1.6 uA
-     - 4.41
-     - 1.232
-     - 56.1
-     - 85.9
-     - 2.23
-     - 2.42
+     - 4.24
+     - 1.258
+     - 60.0
+     - 97.0
+     - 1.33
+     - 3.04
    * - ff_hot, 2.4 uA
-     - 5.38
-     - 1.290
-     - 61.0
-     - 66.2
-     - 1.77
-     - 1.82
+     - 5.51
+     - 1.209
+     - 64.7
+     - 99.0
+     - 1.04
+     - 2.19
 
-Every locked limit holds. Before the fix, VBPC came from a resistor, which
-does not track IBIAS; the cascode bias now comes from the VBPC diode, whose
-current is a copy of IBIAS, so the top cascodes' margin follows the bias
-current. The phase margin at ff_hot with 1.6 uA, 56.1 degrees, is the lowest
-figure of this record, 1.1 degrees above the limit.
+Every locked limit holds, the stretch limits of 90 dB and, at 3.0 V, 1.2
+included. VBPC comes from a diode whose current is a copy of IBIAS and VBNC
+from a bottom-mirror replica, so the cascode margins follow the bias current
+(SIBRAIL corners and mismatch record, 2.7). The lowest phase margin of the
+record is 60.0 degrees at ff_hot, 5.5 V, with 1.6 uA; over 10 mismatch
+samples there it is 59.3 degrees at least, the own row
+``phase_margin_ibias_low``. The earlier schematic gave 56.1 degrees, 3.63 MHz
+and 66.2 dB at the worst of these cases.
 
 2.3 Crossings
 -------------
 
-Supply crossed (crossings, group supply): offset at 0.3 V, VDD/2 and VDD-0.3 V,
-nominal sample, ss_cold at 5.5 V -0.75, -0.62, -0.39 mV and ff_hot at 3.0 V
--0.56, -0.34, -0.24 mV; wake-up 1.98 and 1.77 us; buffer 1.03 and 0.71 mV.
+All on the extraction (``make crossings``). Supply crossed (group supply):
+offset at 0.3 V, VDD/2 and VDD-0.3 V, nominal sample, ss_cold at 5.5 V -0.93,
+-0.76, -0.45 mV and ff_hot at 3.0 V -0.29, -0.22, -0.16 mV; wake-up 2.68 and
+2.28 us; buffer 1.21 and 0.42 mV.
 
-Passives against transistors (crossings, group passives):
+Passives against transistors (group passives):
 
 .. list-table::
    :header-rows: 1
@@ -137,38 +148,40 @@ Passives against transistors (crossings, group passives):
      - Aol dB
      - wake-up us
    * - ss, low R and C, -40 C
-     - 7.21
-     - 1.164
-     - 58.7
-     - 98.6
-     - 1.70
+     - 7.31
+     - 1.122
+     - 63.5
+     - 100.2
+     - 2.21
    * - ss, low R and C, 125 C
-     - 4.74
-     - 1.190
-     - 57.7
-     - 90.5
-     - 1.85
+     - 4.68
+     - 1.138
+     - 61.7
+     - 97.9
+     - 2.36
    * - ff, high R and C, -40 C
-     - 6.89
-     - 1.261
-     - 78.6
-     - 101.6
-     - 1.88
+     - 7.38
+     - 1.313
+     - 80.0
+     - 104.0
+     - 2.55
    * - ff, high R and C, 125 C
-     - 4.35
-     - 1.285
-     - 72.4
-     - 79.8
-     - 2.03
+     - 4.47
+     - 1.280
+     - 77.4
+     - 99.9
+     - 2.49
 
-Skewed processes at 3.0 V (crossings, group skew): sf -40 C 6.87 MHz, ratio
-1.188, 71.2 degrees; sf 125 C 4.34 MHz, 1.238, 66.1 degrees, 88.9 dB; fs -40 C
-7.01 MHz, 1.148, 69.3 degrees; fs 125 C 4.42 MHz, 1.223, 64.4 degrees,
-77.2 dB. Buffer error sf 0.26 and 0.52 mV, fs 0.30 and 0.75 mV.
+Skewed processes at 3.0 V (group skew): sf -40 C 7.25 MHz, ratio 1.149,
+73.7 degrees, 102.2 dB; sf 125 C 4.43 MHz, 1.159, 70.2 degrees, 99.1 dB; fs
+-40 C 7.41 MHz, 1.108, 72.1 degrees, 101.1 dB; fs 125 C 4.45 MHz, 1.172,
+69.6 degrees, 97.5 dB. Buffer error sf 0.23 and 0.36 mV, fs 0.29 and
+0.44 mV.
 
-Nothing in the crossings misses a locked limit. The slow transistors with low
-resistors and capacitors give the lowest phase margin of the crossings
-(57.7 degrees).
+Nothing in the crossings misses a locked limit or a stretch limit. The fast
+transistors with high resistors and capacitors give the highest ratio
+(1.313, at 5.5 V, where the ratio has no limit), and the slow transistors
+with low resistors and capacitors the lowest phase margin (61.7 degrees).
 
 2.4 Offset over 300 samples at ss_cold (R13)
 --------------------------------------------
@@ -207,6 +220,7 @@ retry at a second servo gain) gave a figure for every sample:
      - 5.21
 
 Every sigma is under 3 mV, so the fold's referred mismatch was not changed.
+
 2.5 Boost-unit mismatch (R17)
 -----------------------------
 
@@ -224,14 +238,78 @@ degrees over the same samples. The case is the own row ``ugb_ratio_mismatch``
 ----------------------------------------
 
 Enable pulse (benches/enpulse.sp): the enabled buffer, EN low for 100 ns and
-for 2 us, then high; OUT back within 0.1 % at ss_cold after 1.79 and 1.80 us,
-at ff_hot after 2.04 and 2.06 us, against 10 us.
+for 2 us, then high; OUT back within 0.1 % at ss_cold after 2.36 and 2.42 us,
+at ff_hot after 2.47 and 2.50 us, against 10 us (crossings, group enpulse, on
+the extraction; the earlier schematic gave 1.79 to 2.06 us).
 
 Power-up with EN tied to VDD, VDD ramped from 0 V in 1 us (benches/startup.sp):
-OUT within 0.1 % 1.73 us after the ramp starts at ss_cold and 2.03 us at
-ff_hot. The ENI delay capacitor was moved from a PMOS to VDD to an NMOS to VSS
+OUT within 0.1 % 2.25 us after the ramp starts at ss_cold and 2.46 us at
+ff_hot on the extraction (1.73 and 2.03 us on the earlier schematic). The ENI delay capacitor was moved from a PMOS to VDD to an NMOS to VSS
 (R15), so that it starts discharged at power-up and holds the output stage off
 until VBP has settled. With the capacitor on VDD the start-up deck gave 1.27
 and 1.17 us and no failure, so the deck alone does not show the R15 fault; the
 move was made on the review's reasoning. Start-up is the own row ``startup``
 at every corner.
+
+2.7 Headroom at fast and hot (R21, R22, R37, R38)
+-------------------------------------------------
+
+The headroom deck (``make block DECK=headroom CORNER=<corner>
+[IBIAS=2.4u]``, schematic) holds OUT at 0.5 V, VDD/2 and VDD - 0.5 V into the
+rated load with a servo, at common modes of 0 V, VDD/2 and VDD, and prints
+each fold device's source-drain voltage over its Vdsat for every case. The
+table gives the least figure over the nine cases of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot, 5.5 V, 2 uA
+     - ff_hot, 5.5 V, 2.4 uA
+     - ss_cold, 3.0 V, 2 uA
+     - ss_cold, 3.0 V, 2.4 uA
+   * - top drop (V)
+     - 0.483 to 0.542
+     - 0.534 to 0.596
+     - 0.357 to 0.395
+     - 0.395 to 0.435
+   * - top sources over Vdsat (V)
+     - 0.161
+     - 0.183
+     - 0.131
+     - 0.149
+   * - top cascodes over Vdsat (V)
+     - 0.314
+     - 0.280
+     - 0.872
+     - 0.845
+   * - bottom cascodes over Vdsat (V)
+     - 0.209
+     - 0.173
+     - 0.602
+     - 0.568
+   * - bottom mirror over Vdsat (V)
+     - 0.154
+     - 0.179
+     - 0.154
+     - 0.182
+   * - input pairs over Vdsat (V)
+     - 0.186
+     - 0.145
+     - 0.559
+     - 0.526
+   * - driver source-gate voltage, OUT at 0.5 V (V)
+     - 0.996
+     - 1.027
+     - 1.365
+     - 1.388
+
+Before the fix (failure note 2.8) the same deck gave at ff_hot, 5.5 V, 2 uA a
+driver source-gate voltage of 0.711 V, the OUT1 cascode 0.044 V into triode
+with OUT at 0.5 V, a top drop of 0.55 to 0.62 V and a bottom cascode margin of
+0.068 V at 2.4 uA. Every fold device now has at least 0.15 V over its Vdsat
+at ff_hot, 5.5 V, at both bias currents, and the driver at least 0.99 V. The
+top drop leaves the window of 0.50 to 0.55 V at the ends of the common-mode
+range and at 2.4 uA, which the pending list records. At ss_cold, 3.0 V, the
+drop is lower and the top sources keep 0.131 V, which leaves the NMOS pair
+its room at a common mode of VDD (section 4.1 of the architecture).

@@ -10,9 +10,9 @@ Rail-to-rail-input operational amplifier hard macro, SKY130, 3.0 V to 5.5 V
 SIBRAIL is a two-stage operational amplifier whose input common-mode range
 reaches both supply rails while its unity-gain bandwidth stays nearly
 constant. It is built from the PDK's 5 V g5v0d10v5 devices, runs from 3.0 V to
-5.5 V and from -40 C to 125 C, and draws 261 uA at 3.3 V. An EN input turns
+5.5 V and from -40 C to 125 C, and draws 334 uA at 3.3 V. An EN input turns
 every branch off and releases the output stage only once the first stage is
-biased, so that the output wakes cleanly in under 2.3 us at every corner.
+biased, so that the output wakes cleanly in under 2.6 us at every corner.
 
 A complementary input stage drives a folded-cascode summing stage, which
 drives a Miller-compensated class-A output stage. Each main input pair has a
@@ -43,7 +43,7 @@ and the enable chain.
   EN ------>| 2 uA mirror, cascode bias, enable, ENI release    |---> VBN VBNC VBP VBPC ENI
             +---------------------------------------------------+
 
-The macro is 372.1 um by 199.9 um (74,400 um2). Its views are the SPICE
+The macro is 379.9 um by 217.7 um (82,700 um2). Its views are the SPICE
 subcircuits of ``spice/``, the layout drawn by ``layout/sibrail.py``, and the
 Verilog-A model ``model/sibrail.va`` for OpenVAF.
 
@@ -137,7 +137,7 @@ amplifier (capacitance, Magic), the schematic, or the model.
 
 The rows of the specification are simulated on the extraction of the drawn
 amplifier by ``signoff run signoff/sibrail.toml``, and each is met at every
-corner. The offset rows take 30 mismatch samples with fixed seeds at each
+corner, the two stretch rows included. The offset rows take 30 mismatch samples with fixed seeds at each
 corner and are held as a sigma.
 
 .. list-table:: Specification rows, extracted
@@ -150,64 +150,76 @@ corner and are held as a sigma.
      - worst
    * - unity-gain bandwidth, worst common mode
      - at least 3 MHz
-     - 5.68 MHz at 3.0 V, 5.66 MHz at 5.5 V
-     - 3.92 MHz, ss_hot 3.0 V
+     - 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V
+     - 4.20 MHz, ss_hot 3.0 V
    * - bandwidth ratio, 3.0 V
      - at most 1.4
-     - 1.110
-     - 1.237, ss_hot
+     - 1.071
+     - 1.168, ss_hot
    * - phase margin, worst common mode
      - at least 55 deg
-     - 67.3 deg at 3.0 V, 67.1 deg at 5.5 V
-     - 58.5 deg, ff_hot 5.5 V
+     - 71.5 deg at 3.0 V, 71.3 deg at 5.5 V
+     - 62.7 deg, ff_hot 5.5 V
    * - offset sigma at 0.3 V
      - at most 3 mV
-     - 2.12 mV
-     - 2.17 mV, ss_cold
+     - 1.89 mV
+     - 1.92 mV, ss_cold
    * - offset sigma at VDD/2
      - at most 3 mV
-     - 1.74 mV
-     - 1.78 mV, ss_hot
+     - 1.73 mV
+     - 1.80 mV, ss_hot
    * - offset sigma at VDD - 0.3 V
      - at most 3 mV
-     - 1.79 mV
-     - 1.90 mV, ss_hot
+     - 1.81 mV
+     - 1.97 mV, ss_hot
    * - wake-up to 0.1 %
      - at most 10 us
-     - 1.90 us
-     - 2.23 us, ff_hot
+     - 2.22 us
+     - 2.58 us, ff_hot
    * - supply current, 3.3 V, 27 C
      - at most 400 uA
-     - 261 uA
+     - 334 uA
      - (tt only)
    * - power-down current, 5.5 V, 125 C
      - at most 1 uA
-     - 0.015 uA
-     - 0.017 uA, ff_hot
+     - 0.012 uA
+     - 0.018 uA, ff_hot
    * - buffer error, 0.5 V to VDD - 0.5 V
      - at most 5 mV
-     - 0.43 mV
-     - 1.66 mV, ff_hot
+     - 0.41 mV
+     - 1.16 mV, ff_hot
    * - bandwidth ratio, 30 samples (own row)
      - at most 1.4
      - (ss_hot only)
-     - 1.284, ss_hot 3.0 V
+     - 1.236, ss_hot 3.0 V
+   * - phase margin, IBIAS 1.6 uA, 10 samples (own row)
+     - at least 55 deg
+     - (ff_hot only)
+     - 59.3 deg, ff_hot 5.5 V
+   * - bandwidth, IBIAS 1.6 uA (own row)
+     - at least 3 MHz
+     - (ss_hot only)
+     - 3.68 MHz, ss_hot 3.0 V
    * - start-up from a VDD ramp (own row)
      - at most 10 us
-     - 1.86 us
-     - 2.13 us, ff_hot
+     - 2.13 us
+     - 2.46 us, ff_hot
    * - model bandwidth agreement
      - at most 10 %
-     - 5.41 % (3.3 V)
+     - 8.02 % (3.3 V)
      - (tt only)
    * - open-loop gain (stretch)
      - at least 90 dB
-     - 99.2 dB at 3.0 V
-     - 79.5 dB, ff_hot 5.5 V (missed)
+     - 100.9 dB at 3.0 V
+     - 97.8 dB, ff_hot 3.0 V
    * - bandwidth ratio (stretch)
      - at most 1.2
-     - 1.110
-     - 1.237, ss_hot 3.0 V (missed)
+     - 1.071
+     - 1.168, ss_hot 3.0 V
+
+The figures come from ``signoff sim signoff/sibrail.toml ac offset wakeup
+supply buffer startup model`` on the extraction, the simulations of the
+sign-off run.
 
 3.3 Characterisation
 --------------------
@@ -231,118 +243,118 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - worst corner
      - netlist
    * - supply current, enabled, 3.0 V
-     - 259.7 uA
-     - 268.2 uA
+     - 331.9 uA
+     - 346.3 uA
      - ff_cold at 3.0 V
      - extracted
    * - supply current, enabled, 3.3 V
-     - 261.0 uA
-     - 269.5 uA
+     - 333.8 uA
+     - 348.2 uA
      - ff_cold at 3.3 V
      - extracted
    * - supply current, enabled, 4.0 V
-     - 263.3 uA
-     - 271.9 uA
+     - 337.1 uA
+     - 351.6 uA
      - ff_cold at 4.0 V
      - extracted
    * - supply current, enabled, 5.0 V
-     - 267.3 uA
-     - 276.1 uA
+     - 342.5 uA
+     - 357.3 uA
      - ff_cold at 5.0 V
      - extracted
    * - supply current, enabled, 5.5 V
-     - 271.5 uA
-     - 280.5 uA
+     - 348.2 uA
+     - 363.1 uA
      - ff_cold
      - extracted
    * - supply current, EN low, 3.0 V to 5.5 V
-     - 0.0056 uA
+     - 0.0060 uA
      - 0.018 uA
-     - ff_hot at 5.0 V
+     - ff_hot at 5.5 V
      - extracted
    * - open-loop DC gain, worst common mode
-     - 100.1 dB
-     - 79.5 dB
+     - 101.9 dB
+     - 98.6 dB
      - ff_hot
      - extracted
    * - unity-gain bandwidth, worst common mode
-     - 5.70 MHz
-     - 3.92 MHz
+     - 5.99 MHz
+     - 4.20 MHz
      - ss_hot
      - extracted
    * - phase margin, worst common mode
-     - 67.3 deg
-     - 58.5 deg
+     - 71.4 deg
+     - 62.7 deg
      - ff_hot
      - extracted
    * - gain margin, worst common mode
-     - 21.9 dB
-     - 19.2 dB
+     - 18.3 dB
+     - 15.6 dB
      - ss_cold
      - extracted
    * - output high, VDD - VOH
-     - 10.4 mV
-     - 14.4 mV
+     - 29.3 mV
+     - 41.6 mV
      - ss_hot
      - extracted
    * - output low, VOL
-     - 39.6 mV
-     - 85.8 mV
+     - 23.1 mV
+     - 48.2 mV
      - ff_hot
      - extracted
    * - slew rate, rising
-     - 14.0 V/us
-     - 10.5 V/us
+     - 11.7 V/us
+     - 9.9 V/us
      - ff_hot
      - extracted
    * - slew rate, falling
-     - 7.9 V/us
-     - 7.3 V/us
+     - 6.9 V/us
+     - 6.6 V/us
      - ss_cold
      - extracted
    * - full-power bandwidth
-     - 777 kHz
-     - 468 kHz
+     - 675 kHz
+     - 571 kHz
      - ff_hot
      - extracted
    * - systematic offset at VDD/2, no mismatch
-     - -0.19 mV
-     - -0.73 mV
+     - -0.18 mV
+     - -0.64 mV
      - ff_hot
      - extracted
    * - offset sigma at VDD/2, 300 samples
-     - 1.79 mV
+     - 1.77 mV
      - (tt only)
      -
      - extracted
    * - CMRR, DC
-     - 99.1 dB
-     - 85.0 dB
-     - ff_hot
+     - 98.6 dB
+     - 84.9 dB
+     - ff_cold
      - extracted
    * - CMRR, 100 kHz
-     - 69.5 dB
-     - 65.5 dB
+     - 69.1 dB
+     - 65.4 dB
      - ss_hot
      - extracted
    * - PSRR from VDD, DC
-     - 77.2 dB
-     - 71.1 dB
-     - ff_hot
+     - 75.1 dB
+     - 72.0 dB
+     - ss_cold
      - extracted
    * - PSRR from VDD, 100 kHz
-     - 35.5 dB
-     - 32.8 dB
+     - 35.3 dB
+     - 32.7 dB
      - ss_hot
      - extracted
    * - input noise density, 1 kHz (estimate)
-     - 140 nV/rtHz
-     - 159 nV/rtHz
+     - 137 nV/rtHz
+     - 157 nV/rtHz
      - ss_hot
      - schematic
    * - input noise density, 10 kHz (estimate)
-     - 66.7 nV/rtHz
-     - 80.4 nV/rtHz
+     - 67.4 nV/rtHz
+     - 82.0 nV/rtHz
      - ss_hot
      - schematic
    * - EN threshold, rising, 3.0 V
@@ -356,18 +368,18 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - ff_cold
      - extracted
    * - EN threshold, rising, 5.5 V
-     - 1.87 V
-     - 2.12 V
+     - 2.14 V
+     - 2.30 V
      - ss_hot
      - extracted
    * - EN threshold, falling, 5.5 V
-     - 1.87 V
-     - 1.69 V
+     - 2.13 V
+     - 1.94 V
      - ff_cold
      - extracted
    * - wake-up to 0.1 %
-     - 1.90 us
-     - 2.23 us
+     - 2.22 us
+     - 2.58 us
      - ff_hot
      - extracted
    * - common-mode input range
@@ -376,7 +388,7 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - every corner
      - extracted
    * - area
-     - 74,400 um2
+     - 82,700 um2
      -
      -
      - drawn
@@ -388,7 +400,7 @@ the schematic, because the extraction adds only capacitance. Each run of the
 noise deck also simulates a lone res_high_po of the Rz size and prints its
 noise over 4kTR, which is 1.000 at every corner, so the poly resistors make
 their thermal noise. Four devices that are fully on (the output stage's sink
-switches xnea and xneb, and xien_n and xcmp3_n in the bias block) get negative
+switches xnea to xnec, and xien_n and xcmp3_n in the bias block) get negative
 thermal noise from the PDK's model. They remove at most 0.003 ppm of the
 output noise power, so the estimate stands. PSRR from VSS is not simulated,
 because the fixture ties VSS to ground.
@@ -413,43 +425,45 @@ these comparisons is a row except the bandwidth agreement.
      - transistors, extracted
      - difference
    * - largest bandwidth error across common mode (row, at most 10 %)
-     - 5.41 %
+     - 8.02 %
      -
      -
    * - unity-gain bandwidth, worst common mode
-     - 5.69 MHz
-     - 5.70 MHz
-     - -0.2 %
+     - 5.85 MHz
+     - 5.99 MHz
+     - -2.5 %
    * - phase margin, worst common mode
-     - 68.7 deg
-     - 67.3 deg
-     - +1.4 deg
+     - 73.4 deg
+     - 71.4 deg
+     - +2.0 deg
    * - open-loop DC gain, worst common mode
-     - 103.3 dB
-     - 100.1 dB
-     - +3.2 dB
+     - 105.0 dB
+     - 101.9 dB
+     - +3.1 dB
    * - systematic offset at VDD/2
-     - -0.184 mV
-     - -0.185 mV
-     - +0.001 mV
+     - -0.179 mV
+     - -0.179 mV
+     - 0.000 mV
    * - wake-up to 0.1 %
-     - 1.92 us
-     - 1.90 us
-     - +0.02 us
+     - 2.35 us
+     - 2.22 us
+     - +0.13 us
    * - supply current
-     - 261.0 uA
-     - 261.0 uA
+     - 333.8 uA
+     - 333.8 uA
      - 0.0 uA
    * - buffer error over the triangle
-     - 0.42 mV
-     - 0.43 mV
+     - 0.40 mV
+     - 0.41 mV
      - -0.01 mV
 
 The model bench was also run at each corner, at the corner's own supply, with
 the model fitted at that corner (``make bandwidth-curve``). Only tt is a row.
-The bandwidth error stays under 10 % at every corner. It is largest at the
-fast corners at 5.5 V, where the mid-range tails drift further across the
-wider common-mode range than the model's linear drift follows. The model's
+The bandwidth error is largest at ss_cold, 11.6 %, above the 10 % of the tt
+row: the sense pairs are drawn wider than a quarter of their main pairs, so
+each fades after its main pair, and the model, which sets each mid-range tail
+to its rail current over four and fades the sense share with the main pair,
+misses the shape of the transitions. The model's
 open-loop gain is high at the hot corners, because the fold's output
 resistance is fitted at VDD/2, where it is highest.
 
@@ -462,34 +476,34 @@ resistance is fitted at VDD/2, where it is highest.
      - worst bandwidth, model and transistors
      - worst gain, model and transistors
    * - tt, 3.3 V
-     - 5.4 %
-     - 2.6 deg
-     - 5.69, 5.70 MHz
-     - 103.3, 100.1 dB
+     - 8.0 %
+     - 3.8 deg
+     - 5.85, 5.99 MHz
+     - 105.0, 101.9 dB
    * - ss_cold, 3.0 V
-     - 6.9 %
-     - 2.7 deg
-     - 6.28, 6.22 MHz
-     - 104.5, 101.9 dB
+     - 11.6 %
+     - 4.4 deg
+     - 6.54, 7.15 MHz
+     - 104.2, 101.5 dB
    * - ss_hot, 3.0 V
-     - 6.7 %
-     - 2.4 deg
-     - 3.97, 3.92 MHz
-     - 98.4, 90.7 dB
+     - 8.0 %
+     - 3.1 deg
+     - 4.16, 4.20 MHz
+     - 102.6, 99.2 dB
    * - ff_cold, 5.5 V
-     - 9.2 %
-     - 2.6 deg
-     - 7.83, 7.37 MHz
-     - 103.0, 99.7 dB
+     - 8.5 %
+     - 4.0 deg
+     - 7.92, 7.52 MHz
+     - 105.5, 102.6 dB
    * - ff_hot, 5.5 V
-     - 9.3 %
-     - 3.3 deg
-     - 4.93, 4.81 MHz
-     - 90.0, 79.5 dB
+     - 7.8 %
+     - 3.9 deg
+     - 4.66, 4.97 MHz
+     - 101.1, 98.6 dB
 
 The planted fault ``boost_mirror_one_to_two`` draws the PMOS boost mirror 1:2.
 Because the model holds the drawn 1:3 ratio, its bandwidth error at tt rises
-from 5.4 % to 14.7 % (model bench on a patched copy), and the row fails.
+from 8.0 % to 16.8 % (model bench on a patched copy), and the row fails.
 
 4. Typical curves
 =================
@@ -510,8 +524,8 @@ Each curve is drawn by a committed script from the run named below it.
 .. figure:: input_tail.png
 
    Tail currents and the total gm of the input stage against common mode, at
-   tt and at the narrowest overlap (ss, -40 C, 3.0 V), schematic (``make
-   tail-sweep``).
+   tt and at the narrowest overlap (ss, -40 C, 3.0 V), extracted input stage
+   with ideal bias (``make tail-sweep``).
 
 .. figure:: offset_histogram.png
 
@@ -530,7 +544,9 @@ Each curve is drawn by a committed script from the run named below it.
 
 .. figure:: crossover.png
 
-   Crossover-distortion record of the model (``make crossover``).
+   Crossover-distortion record of the model (``make crossover``), from the
+   circuit before the resizing of the SIBRAIL design failures, 2.8 to 2.10;
+   not rerun.
 
 .. figure:: layout.png
 
@@ -545,43 +561,46 @@ Each curve is drawn by a committed script from the run named below it.
 With EN low, every bias line is pulled to its rail, so every branch stops,
 and the output stage's clamp holds OUT1 at VDD with the sink switched off. OUT
 is then high impedance and the load holds it. The supply current is leakage
-alone, 0.015 uA at 5.5 V and 125 C on the extraction. When EN rises, VBP and
-VBN settle to within 1 % in about 1.6 us at tt, and a delay in the bias block
-(ENI) holds the output stage off until then, 1.60 us at tt (both from the
-model bench's wake-up deck on the extracted blocks). The output is within
-0.1 % of its final value 1.90 us after EN at tt and 2.23 us at the slowest
-corner. The same release works at power-up with EN tied to VDD (start-up row,
-2.13 us at worst). With EN low for 100 ns or for 2 us, the output was back
-within 0.1 % after 1.79 to 2.06 us at ss_cold and ff_hot (schematic, SIBRAIL
-corners and mismatch record, section 2.6).
+alone, 0.012 uA at 5.5 V and 125 C at tt on the extraction. When EN rises, a
+delay in the bias block (ENI) holds the output stage off until VBP and VBN
+have settled, 1.90 us at tt (model bench's wake-up deck on the extracted
+blocks). The output is within 0.1 % of its final value 2.22 us after EN at tt
+and 2.58 us at the slowest corner. The wider VBP family of the fold's top
+sources added about 0.35 us to both. The same release works at power-up with
+EN tied to VDD (start-up row, 2.46 us at worst). With EN low for 100 ns or for
+2 us, the output was back within 0.1 % after 2.36 to 2.50 us at ss_cold and
+ff_hot (extraction, SIBRAIL corners and mismatch record, section 2.6).
 
 5.2 Rated load and large signals
 --------------------------------
 
 The rows hold for 50 kOhm to VDD/2 in parallel with 10 pF. The output stage is
-class A with a 112 uA sink, so the output falls at 7 to 8 V/us and rises at
-10 to 14 V/us into 10 pF. After a large falling step the output undershoots
-by about 0.23 V for some 50 ns at tt (the step curve), while the driver turns
-back on. A load resistance under 50 kOhm raises VOL, since the sink must
-carry the load current at VOL. A larger capacitive load lowers the phase
-margin, which is 58.5 degrees at worst with 10 pF.
+class A with a 185 uA sink at tt. The output falls at 6.6 to 6.9 V/us and
+rises at 9.9 to 11.7 V/us into 10 pF (make datasheet). In a large falling step
+the output drops fast through its first volt and recovers by about 0.15 V
+near 0.1 us at tt (the step curve), while the driver turns back on, and then
+slews. A load resistance under 50 kOhm raises VOL, since the sink must carry
+the load current at VOL. A larger capacitive load lowers the phase margin,
+which is 62.7 degrees at worst with 10 pF.
 
 5.3 Bias current
 ----------------
 
 Every current of the amplifier is a copy of IBIAS, so bandwidth, slew rate
 and supply current scale with it. The amplifier was run with IBIAS 20 % off
-(1.6 uA and 2.4 uA) at ss_hot and ff_hot on the schematic, and every row held
-(SIBRAIL corners and mismatch record, section 2.2). The lowest figure was the
-phase margin at ff_hot with 1.6 uA, 56.1 degrees. The source must be a current
+(1.6 uA and 2.4 uA) at ss_hot, 3.0 V, and ff_hot, 5.5 V, on the extraction,
+and every row held (SIBRAIL corners and mismatch record, section 2.2). The
+lowest figure was the phase margin at ff_hot with 1.6 uA, 60.0 degrees, and
+59.3 degrees over 10 mismatch samples, which is a row of the sign-off. The
+open-loop gain stays at least 97.0 dB. The source must be a current
 source into IBIAS, since the pin is a diode-connected NMOS to VSS.
 
 5.4 The EN input
 ----------------
 
 SIBRAIL contains no logic. EN is a CMOS-level input to two inverters in the
-bias block, whose threshold is 1.42 V at 3.0 V and 1.87 V at 5.5 V at tt, and
-1.38 V to 2.12 V over the corners (section 3.3). The measured gap between the
+bias block, whose threshold is 1.42 V at 3.0 V and 2.14 V at 5.5 V at tt, and
+1.38 V to 2.30 V over the corners (section 3.3). The measured gap between the
 rising and falling thresholds, under 25 mV, comes from the ramp's movement
 during the wake-up delay, so the input has no hysteresis to speak of. Because
 there is no logic, no logic testbench, reset test or OpenROAD flow applies to
@@ -760,15 +779,18 @@ The table lists every run behind the figures of this datasheet.
      - corner crossings, skewed processes, passives against transistors,
        IBIAS 20 % off, EN pulses, start-up (SIBRAIL corners and mismatch
        record)
-     - schematic, except the offset run (extracted)
+     - extracted (the offset run on an earlier drawing)
+   * - ``make block DECK=headroom``
+     - fold and output margins at ff_hot, 5.5 V, and ss_cold, 3.0 V, IBIAS 2
+       and 2.4 uA
+     - schematic
 
 6.2 Not run
 -----------
 
 The noise is an estimate from ``.noise`` on the schematic, and no transient
-noise was run. PSRR from VSS was not simulated. The corner crossings and the
-IBIAS tolerance runs were made on the schematic before the layout, not on the
-extraction. The offset over 300 samples was run at tt and ss_cold only. The
+noise was run. PSRR from VSS was not simulated. The offset over 300 samples
+was run at tt and ss_cold only, the ss_cold run on an earlier drawing. The
 model was compared with the transistors on bandwidth across common mode at
 the five corners and on the other figures of section 3.4 at tt alone. The
 extraction is of capacitance only, so wire resistance is not simulated.
@@ -776,25 +798,13 @@ extraction is of capacitance only, so wire resistance is not simulated.
 6.3 Open items
 --------------
 
-Every row of the specification is met. Two stretch rows are missed and are
-printed by ``signoff run`` without gating it.
-
-.. list-table:: Stretch rows
-   :header-rows: 1
-
-   * - row
-     - stretch limit
-     - best figure, extracted
-   * - open-loop gain
-     - at least 90 dB
-     - 79.5 dB at ff_hot, 5.5 V (83.7 dB at 3.0 V)
-   * - bandwidth ratio
-     - at most 1.2
-     - 1.237 at ss_hot, 3.0 V, and 1.223 at ff_hot, 3.0 V
-
-The gain is lost at the hot corners in the fold's top cascodes and the output
-stage's short driver. The ratio is set by the narrow overlap of the two
-pairs at 3.0 V. The causes are in the SIBRAIL design failures, section 4.
+Every row of the specification is met, the two stretch rows included. Two
+design budgets are missed and stand on the pending list: the top drop at
+ff_hot, 5.5 V, leaves its window of 0.50 to 0.55 V (0.483 to 0.596 V over
+common mode and IBIAS 2 to 2.4 uA, with every fold device at least 0.15 V over
+Vdsat), and the mid-range tails at 5.5 V and the fast corners are up to 30 %
+from It, because the PMOS feeds see the supply on their drains. The causes
+are in the SIBRAIL design failures, 2.8 and 2.10.
 
 6.4 Planted faults
 ------------------

@@ -10,7 +10,9 @@ circuit was built. The review worked concrete cases by hand at the worst
 corner and reported only faults it could show. A second reading of the plan
 added one case about the wake-up measurement (R10). A review of the first
 circuit and of the layout plan added R11 to R19, whose runs are recorded in
-the SIBRAIL corners and mismatch record. Every finding below is
+the SIBRAIL corners and mismatch record. A review of the signed-off drawn
+amplifier at the tolerances a user meets added R20 to R25, and a reading of
+the plan's answers added R37 and R38. Every finding below is
 covered by a specification row, a bench or a test, and the figures quoted are
 schematic figures from the run named beside them unless they are said to come
 from the extraction.
@@ -44,7 +46,12 @@ The runs cited are these.
      - DRC, LVS and extraction of each block and of the whole amplifier
    * - crossings
      - ``make crossings``
-     - the corners that the locked corners skip, on the schematic
+     - the corners that the locked corners skip, on the extraction of the
+       drawn amplifier (on the schematic before R25)
+   * - headroom deck
+     - ``make block DECK=headroom CORNER=<corner> [IBIAS=2.4u]``
+     - fold and output margins with OUT held at 0.5 V, VDD/2 and
+       VDD - 0.5 V, schematic
 
 2. Findings
 ===========
@@ -93,15 +100,17 @@ was built and the run that covers it.
      - serious
      - The pair is counted, and the output pole and Rz are placed for the
        fast, cold corner.
-     - Row phase_margin at every common mode, corner and supply. The signoff
-       run gives 65.6 degrees at ff_cold and 61.2 degrees at ff_hot, 3.0 V,
-       the lowest of all corners.
+     - Row phase_margin at every common mode, corner and supply. On the
+       extraction the lowest is 62.7 degrees at ff_hot, 5.5 V, with the Rz
+       of R20.
    * - R5
      - Output pole. The plan used gm_out / (CL + C1) without the C1 CL / Cc
        term.
      - serious
      - Minimum-length driver with C1 near 0.1 pF (budget deck), 120 uA
-       budgeted in the sink for gm_out near 1.4 mS, Rz near 6 kOhm.
+       budgeted in the sink for gm_out near 1.4 mS, Rz near 6 kOhm; since
+       R21 and R20 the driver is at L=0.9 on a 185 uA sink (C1 0.29 pF) and
+       Rz near 8.3 kOhm.
      - Row phase_margin, as for R4.
    * - R6
      - Wake-up with EN stuck low. The load holds the disabled OUT at VDD/2, so
@@ -216,7 +225,7 @@ was built and the run that covers it.
      - Main pairs as 2 by 2 cross-quads, top sources ten units a side in
        common centroid, and the schematic carries one instance for each drawn
        unit (the input stage's sense tails and diodes as three or two units
-       of W=40 and W=21, the bias block's VBP diode and its copies as W=12.5
+       of W=40 and W=21, the bias block's VBP diode and its copies as W=18.75
        units and its cascode copies as W=10 units, the output driver, sink
        and switch as W=20 units).
      - LVS of each block, which compares every unit's W and L within 1 %.
@@ -227,6 +236,87 @@ was built and the run that covers it.
      - None needed: LVS matches the generic res_high_po of the schematic
        against the extracted res_high_po_0p35 and res_high_po_1p41.
      - LVS of the bias and output blocks in ``signoff/sibrail_layout.toml``.
+   * - R20
+     - Phase margin at the bias tolerance: 58.5 deg at ff_hot, 5.5 V, in the
+       upper transition on the extraction, 55.5 deg with IBIAS at 1.6 uA on
+       the worst of 6 mismatch samples. The Rz zero sat above the output
+       pole at the low-resistor corner.
+     - serious
+     - Rz 1.38 times longer (res_high_po 1.41 by 36 um, about 8.3 kOhm),
+       chosen over the whole sweep at every corner after the output stage
+       of R21 (failure note 2.9).
+     - Own row phase_margin_ibias_low (ff_hot, 5.5 V, IBIAS 1.6 uA, 10
+       samples, every one at least 55 deg): 59.3 to 60.9 deg on the
+       extraction. Row phase_margin: at least 62.7 deg at every corner on the
+       extraction. Own row ugb_min_ibias_low (ss_hot, 3.0 V, 1.6 uA):
+       3.68 MHz on the extraction.
+   * - R21
+     - OUT1 cascode in triode at ff_hot, 5.5 V, with OUT at 0.5 V (driver
+       source-gate voltage 0.71 V), 48 to 69 mV from it at VDD/2.
+     - serious
+     - Sink of five W=20 units (185 uA at tt) and the driver at L=0.9
+       (failure note 2.8).
+     - Headroom deck at ff_hot, 5.5 V, and ss_cold, 3.0 V, at 2 and 2.4 uA
+       (SIBRAIL corners and mismatch record, 2.7): OUT1 cascode at least
+       0.28 V over Vdsat, driver 0.996 V at 2 uA and 1.027 V at 2.4 uA. The
+       buffer row: 1.16 mV at ff_hot on the extraction.
+   * - R22
+     - Open-loop gain 79.5 dB at ff_hot, 5.5 V, 65.9 dB with IBIAS at
+       2.4 uA: the top drop of 0.62 to 0.64 V left the NMOS pair near triode
+       and the top sources' output conductance limited the gain.
+     - serious
+     - The VBP family at 1.5 times its width (top sources W=22.5 L=9 at a
+       0.32 V overdrive), the VBPC diode at L=3.8, the bottom cascodes at
+       W=80 and VBNC from 40 kOhm over a replica of W=3.3 (failure notes 2.8
+       and 4.1).
+     - Stretch row aol_stretch: at least 97.8 dB at every corner and supply
+       on the extraction, met. IBIAS cases in the SIBRAIL corners and
+       mismatch record, 2.2. The top drop window is an item of the pending
+       list.
+   * - R23
+     - An ac step from ngspice's transient fallback passed the gain test
+       with the servo half settled (ff_cold, 3.0 V).
+     - minor
+     - Each step solves its operating point first and retries while OUT is
+       more than 1 mV from VDD/2 (failure note 3.9).
+     - The ac bench at every corner: no step needs the fallback.
+   * - R24
+     - Unequal mid-range tails: 7.0 and 9.5 uA at tt, 6.4 and 10.4 uA at
+       ss_cold against It = 8 uA; ratio 1.237 at ss_hot, 3.0 V.
+     - serious
+     - PMOS feeds 6 % narrower than a VBP unit, and the sense pairs wider
+       than a quarter of their main pairs (failure notes 2.10 and 4.2).
+     - Budget deck: 8.13 and 7.78 uA at tt, within 10 % at every corner at
+       3.0 V; at 5.5 V the fast corners miss, which the pending list
+       records. Stretch row ugb_ratio_stretch: 1.168 at ss_hot on the
+       extraction, met. Own row ugb_ratio_mismatch: 1.122 to 1.236 on the
+       extraction. Tail sweep on the extracted input stage
+       (``make tail-sweep``).
+   * - R25
+     - Stale records: the IBIAS cases from an older schematic, and comments
+       that no longer matched the circuit.
+     - minor
+     - The crossings and IBIAS cases rerun on the extraction, and the
+       comments of the resized devices rewritten.
+     - ``make crossings`` on the extraction (SIBRAIL corners and mismatch
+       record, 2.2 and 2.3).
+   * - R37
+     - The driver's first budget of 0.80 V was too low for the stack at
+       IBIAS 2.4 uA.
+     - serious
+     - Budget of 0.90 V at 2.4 uA, met by the sink and driver of R21.
+     - Headroom deck at ff_hot, 5.5 V, 2.4 uA: 1.027 V. Rows idd (333.8 uA
+       at tt on the extraction) and phase_margin.
+   * - R38
+     - A 0.50 V top drop leaves the top sources 0.11 V over a 0.39 V Vdsat,
+       so their output conductance limits the gain to about 85 to 87 dB,
+       and a lower overdrive raises their referred offset.
+     - serious
+     - Lower top-source overdrive with 1.5 times their area (R22). The
+       offset was budgeted against the schematic's 2.48 mV.
+     - Stretch row aol_stretch (met). Offset rows: at most 2.47 mV on the
+       schematic and 1.97 mV on the extraction over 30 samples at every
+       corner.
 
 3. Cases found sound
 ====================

@@ -61,9 +61,9 @@ impact-ionization current into the VDD well of 2.7 to 3.3 mV at ss. The fix
 kept makes the top cascodes W=40 L=2 with their bodies on their own sources,
 and biases VBPC from a diode (W=2 L=4.5) fed by a copy of IBIAS, so that the
 cascode bias follows the corner. The buffer error at ff_hot fell to 1.82 mV
-(signoff run at ff_hot, schematic). The rest is the OUT1-side cascode, whose
-VDS is only 12 mV above VDSAT at ff_hot (SIBRAIL corners and mismatch record,
-section 2.1).
+(signoff run at ff_hot, schematic). The rest was the OUT1-side cascode, whose
+VDS was then only 12 mV above VDSAT at ff_hot (SIBRAIL corners and mismatch
+record, section 2.1), which 2.8 mends.
 
 2.5 Cascode bias that ignored the bias current
 ----------------------------------------------
@@ -71,7 +71,7 @@ section 2.1).
 VBPC came from a resistor, so with IBIAS 20 % off the top cascodes' margin
 moved the wrong way. The VBPC diode of 2.4 replaces it, and IBIAS at 1.6 and
 2.4 uA now meets every locked limit at ss_hot and ff_hot (make crossings, group
-ibias).
+ibias, on the extraction since 2.8).
 
 2.6 Boost mirrors that multiplied their own mismatch
 ----------------------------------------------------
@@ -192,6 +192,56 @@ l=36 is kept. On the extraction the least margin is 61.8 degrees (ff_hot,
 5.5 V). The larger Rz lifts the bandwidth near the transitions more than at
 the floor, which raises the ratio by about 0.04.
 
+2.10 Unequal mid-range tails
+----------------------------
+
+In the middle of the range both tails should carry It = 8 uA. The budget deck
+gave 6.82 uA (PMOS) and 9.72 uA (NMOS) at tt, and 6.18 and 10.44 uA at
+ss_cold. Each mid-range tail is four times its own feed less three times the
+other pair's sense feed, so a difference between feeds is multiplied by
+about 3.5. The causes, taken apart at tt with the deck's operating point:
+the L=1 PMOS main tail at 0.47 V of source-drain voltage against 1.00 V on
+its reference diode (-7.5 % on the PMOS tail, -16 % at ss_cold, +10 % at
+ff_hot), the same effect in the PMOS sense tail, tripled by the boost (+11 %
+on the NMOS tail), the PMOS feeds at VDD - 0.8 V against their master's
+1.3 V (+1.6 % a feed at 3.3 V, +6 % at 5.5 V), and the VBN family 1.3 to
+2.6 % below the VBP family in the bias block. The PMOS g5v0d10v5 device moves
+by 1.7 to 5 % a volt of drain voltage at any length, so a longer length does
+not remove it. Tails are budget-deck figures at each corner's own supply.
+
+Attempt 1. PMOS main tail and reference at W=120 L=3 alone: PMOS tail 7.12,
+6.82, 7.36, 7.29 and 8.36 uA (tt, ss_cold, ss_hot, ff_cold, ff_hot), NMOS tail
+unchanged.
+
+Attempt 2. Opposite errors planted on the NMOS side: its main tail at L=0.5
+took the NMOS tail to 16.4 and 15.4 uA at ff_cold and ff_hot, and its sense
+tail at L=1 left the PMOS tail at 5.98 to 7.27 uA.
+
+Attempt 3. PMOS feeds cascoded from VBP (W=45 or 90, L=1 or 2) pushed the
+feeds to the edge of saturation: PMOS tail 8.8 to 11.6 uA, NMOS tail 4.7 to
+7.3 uA.
+
+Attempt 4. Replicas of the input pair in the drains of the PMOS reference
+diodes, so that each diode sees its tail's drain voltage. At the pair's own
+density a replica fell into triode at 5.5 V, where the tail's source-drain
+voltage (1.7 V) exceeds the diode's source-gate voltage. Drawn 1.5 times
+wider, with longer PMOS tails, wider sense pairs and trimmed boost diodes,
+the tails came within 4 % at tt and 9.2 % at every corner and the ratio to
+1.175 at most, but 13 of the 150 offset runs needed the transient fallback
+and one sample at tt settled with both pairs steered (offset -142 mV). The
+four replica devices on INP and INN were not kept, because a second
+operating point in the product cannot be accepted on a guess.
+
+Attempt 5 (kept). The PMOS feeds are 6 % narrower than a VBP unit (W=42.3),
+which moves both tails by the measured error at tt. The tails are 8.13 and
+7.78 uA at tt (+1.7 %, -2.8 %), 7.33 and 8.55 at ss_cold, 8.39 and 7.42 at
+ss_hot, within 10 % at every corner at 3.0 V (ff_hot at 3.0 V 8.67 and
+7.20 uA) and at IBIAS 1.6 and 2.4 uA at ss_hot (6.68 and 6.00 uA against
+6.4 uA, 10.10 and 8.84 uA against 9.6 uA). At 5.5 V the feeds' own drain
+error remains: 9.00 and 7.45 uA at ff_cold, 10.46 and 6.17 uA at ff_hot.
+Only a cascode on each feed would hold it, and the input block has no
+cascode bias. The miss at 5.5 V is an item of the pending list.
+
 3. Benches and measurement
 ==========================
 
@@ -302,8 +352,17 @@ settled. At ff_cold, 3.0 V, 67 of 101 steps needed the fallback, and steps
 neighbours of 108 dB and 8.4 MHz, a false ratio of 1.76. Each step now
 solves its operating point first, with a servo gain of 10, a node set on OUT
 and a retry at gains of 3, 30 and 1 while OUT is more than 1 mV from VDD/2.
-No step at any corner now needs the fallback, and the sweep runs in about
-two thirds of the time.
+At 3.0 V no step then needed the fallback, but at 5.5 V the first solve at
+a gain of 10 still fell back in 21 of 101 steps at ff_cold and 11 at tt on
+the extraction before a retry mended each one, and signoff noted the
+fallback for the ac bench and for one offset sample at ss_cold. With 1000
+direct Newton iterations (``.option itl1=1000``, default 100) no step of the
+ac bench at any corner and supply, nominal or IBIAS 1.6 uA, reaches the
+fallback. More gmin and source steps (100 each) made it worse (15 steps).
+The sweep runs in about two thirds of its former time. The offset bench
+still meets the fallback in one of 150 samples (ss_cold, VDD/2) at its first
+gain, whatever the iteration limit or the order of its gains, and its retry
+then solves the point by Newton, so signoff keeps its note for that bench.
 
 4. Stretch rows
 ===============
@@ -334,12 +393,23 @@ schematic (ss_cold, 0.3 V), inside the 2.5 mV budget.
 4.2 Bandwidth ratio over 1.2 at the slow corners
 ------------------------------------------------
 
-The signoff run gives 1.20 at ss_cold and 1.22 at ss_hot, both at 3.0 V,
-against the stretch limit of 1.2 (the binding limit is 1.4). The peaks sit in
-the transitions, where the fading pair and the boosted pair briefly conduct
-together (see the tail sweep in the README). No attempt has been made yet.
-On the extraction the signoff run gives 1.198 at ss_cold, 1.237 at ss_hot and
-1.223 at ff_hot, all at 3.0 V.
+The signoff run gave 1.20 at ss_cold and 1.22 at ss_hot, both at 3.0 V,
+against the stretch limit of 1.2 (the binding limit is 1.4). On the
+extraction it gave 1.198 at ss_cold, 1.237 at ss_hot and 1.223 at ff_hot,
+all at 3.0 V. The peaks sit in the transitions, where the fading pair and the
+boosted pair briefly conduct together.
+
+Attempt 1. The larger Rz of 2.9 raised the ratio at ss_hot, 3.0 V, to 1.251
+on the schematic, and the balanced tails of 2.10 alone left it at 1.258.
+
+Attempt 2 (kept). The sense pairs are drawn wider than a quarter of their
+main pairs, so that each fades a little after its main pair. With the NMOS
+sense pair at W=8 (was 4) and the PMOS one at W=10, 11 and 12 (was 9), the
+ratio at ss_cold, 3.0 V, was 1.205, 1.191 and 1.178 on the schematic, every
+other corner at most 1.15. With W=12 and the feeds of 2.10 the ratio is at
+most 1.173 at every corner at 3.0 V, and 1.114 to 1.223 over 30 mismatch
+samples at ss_hot, 3.0 V.
+
 
 5. Layout
 =========
@@ -435,3 +505,14 @@ The wake-up deck holds OUT1 at its rest level, so while EN was low the clamp
 drove 544 uA from VDD into the holding source, which read as power-down
 current. The power-down current comes from a deck of its own, with the four
 blocks joined as in the amplifier and nothing held.
+
+6.7 Model bandwidth error at ss_cold after the wider sense pairs
+----------------------------------------------------------------
+
+With the sense pairs drawn wider than a quarter of their main pairs (4.2),
+the model's bandwidth error at tt rose from 5.41 % to 8.02 %, inside the
+row's 10 %, and at ss_cold, 3.0 V, to 11.6 % (``make bandwidth-curve``, not a
+row). The model sets each mid-range tail to its rail current over four and
+fades each sense share with its main pair, so it misses the later fade of
+the sense pairs in the transitions. Fitting the mid-range tails and the sense
+fades from the input block would mend it; that has not been done.

@@ -35,7 +35,7 @@ xpf2i TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525
 xpf2j TOP2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * ---------------------------------------------------------------- top cascodes
-* L=2 so that the very different drains (Y1 near 1.3 V, OUT1 up to 4.4 V)
+* L=2 so that the very different drains (Y1 near 1.3 V, OUT1 up to 4.5 V)
 * leave TOP1 and TOP2 together: at L=1 barrier lowering moved the top
 * sources apart. W=160 a side (four W=40 units) keeps the overdrive near
 * 0.15 V at 36 uA. Bodies on their sources, each side in its own n-well, so

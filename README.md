@@ -8,7 +8,7 @@ a specified wake-up. The amplifier is drawn in SKY130 by klayout.db scripts, is
 DRC clean in KLayout and Magic and LVS clean, and every locked row is met on
 its extraction at every corner. A Verilog-A model, fitted from the blocks at
 each corner, agrees with the extracted amplifier's bandwidth across common
-mode within 5.4 % at tt. The datasheet is `doc/datasheet.rst`.
+mode within 8.1 % at tt. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -47,39 +47,47 @@ concept follows "Operational Amplifiers part 3: rail to rail input" (figure 2).
 
 The table gives every row of the specification at the typical corner (3.3 V
 and 27 C, with the supply named where the row is taken at 3.0 V and 5.5 V) and
-at the worst of the five corners. The extracted columns come from `signoff run
-signoff/sibrail.toml`, which simulates the capacitance extraction of the drawn
-amplifier (`make layout`, then Magic), and `make` prints its tt figures. The
-schematic columns come from `signoff sim signoff/sibrail.toml ac offset wakeup
-supply buffer startup --schematic`, the same benches on the schematic, which
-no longer carries estimated wire loads. The mismatch samples of the two
-netlists are different draws. The model column comes from `make
-model-benches`: the model bench fits the Verilog-A model from the four blocks
-at tt, 3.3 V, and the same decks then run on the model, which has no mismatch
-and is fitted at tt alone. The model_ugb row itself is the model bench's
-figure in `signoff run`.
+at the worst of the five corners. The extracted columns come from `signoff sim
+signoff/sibrail.toml ac offset wakeup supply buffer startup model`, the
+simulations that `signoff run signoff/sibrail.toml` makes, on the capacitance
+extraction of the drawn amplifier (`make layout`, then Magic); `make` prints
+its tt figures. The schematic columns come from the same command with
+`--schematic`, which no longer carries estimated wire loads. The mismatch
+samples of the two netlists are different draws. The model column comes from
+`make model-benches`: the model bench fits the Verilog-A model from the four
+blocks at tt, 3.3 V, and the same decks then run on the model, which has no
+mismatch and is fitted at tt alone. The model_ugb row itself is the model
+bench's figure.
 
 | row | limit | tt, schematic | tt, model | tt, extracted | worst, schematic | worst, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| ugb_min | at least 3 MHz | 5.84 MHz at 3.0 V, 5.87 MHz at 5.5 V | 5.69 MHz at 3.3 V | 5.68 MHz at 3.0 V, 5.66 MHz at 5.5 V | 4.06 MHz, ss_hot 3.0 V | 3.92 MHz, ss_hot 3.0 V |
-| ugb_ratio | at most 1.4 | 1.120 at 3.0 V | 1.102 at 3.3 V | 1.110 at 3.0 V | 1.235, ss_hot 3.0 V | 1.237, ss_hot 3.0 V |
-| phase_margin | at least 55 deg | 67.0 deg at 3.0 V, 68.2 deg at 5.5 V | 68.7 deg at 3.3 V | 67.3 deg at 3.0 V, 67.1 deg at 5.5 V | 59.4 deg, ff_hot 5.5 V | 58.5 deg, ff_hot 5.5 V |
-| offset_low, sigma of 30 | at most 3 mV | 2.39 mV | no mismatch (systematic -0.26 mV) | 2.12 mV | 2.48 mV, ss_cold | 2.17 mV, ss_cold |
-| offset_mid, sigma of 30 | at most 3 mV | 2.13 mV | no mismatch (systematic -0.18 mV) | 1.74 mV | 2.13 mV, tt | 1.78 mV, ss_hot |
-| offset_high, sigma of 30 | at most 3 mV | 1.76 mV | no mismatch (systematic -0.13 mV) | 1.79 mV | 1.88 mV, ss_hot | 1.90 mV, ss_hot |
-| wakeup | at most 10 us | 1.73 us | 1.92 us | 1.90 us | 2.06 us, ff_hot | 2.23 us, ff_hot |
-| idd | at most 400 uA | 261 uA | 261 uA | 261 uA | (tt only) | (tt only) |
-| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | 0.0001 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.015 uA | 0.018 uA, ff | 0.017 uA, ff |
-| buffer_tt, buffer | at most 5 mV | 0.45 mV | 0.42 mV | 0.43 mV | 1.83 mV, ff_hot | 1.66 mV, ff_hot |
-| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.275, ss_hot 3.0 V | 1.284, ss_hot 3.0 V |
-| startup (own) | at most 10 us | 1.72 us | not run | 1.86 us | 2.06 us, ff_hot | 2.13 us, ff_hot |
-| model_ugb | at most 10 % | not a schematic row | 5.41 % at 3.3 V, model against extraction | 5.41 % at 3.3 V | (tt only) | (tt only) |
-| aol_stretch (stretch) | at least 90 dB | 98.3 dB at 5.5 V | 103.3 dB at 3.3 V | 99.2 dB at 3.0 V | 79.5 dB, ff_hot 5.5 V (missed) | 79.5 dB, ff_hot 5.5 V (missed) |
-| ugb_ratio_stretch (stretch) | at most 1.2 | 1.120 | 1.102 at 3.3 V | 1.110 | 1.235, ss_hot 3.0 V (missed) | 1.237, ss_hot 3.0 V (missed) |
+| ugb_min | at least 3 MHz | 6.21 MHz at 3.0 V, 6.07 MHz at 5.5 V | 5.85 MHz at 3.3 V | 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V | 4.35 MHz, ss_hot 3.0 V | 4.20 MHz, ss_hot 3.0 V |
+| ugb_ratio | at most 1.4 | 1.069 at 3.0 V | 1.055 at 3.3 V | 1.071 at 3.0 V | 1.173, ss_hot 3.0 V | 1.168, ss_hot 3.0 V |
+| phase_margin | at least 55 deg | 72.5 deg at 3.0 V, 72.6 deg at 5.5 V | 73.4 deg at 3.3 V | 71.5 deg at 3.0 V, 71.3 deg at 5.5 V | 63.7 deg, ff_hot 5.5 V | 62.7 deg, ff_hot 5.5 V |
+| offset_low, sigma of 30 | at most 3 mV | 2.39 mV | no mismatch (systematic -0.24 mV) | 1.89 mV | 2.47 mV, ss_cold | 1.92 mV, ss_cold |
+| offset_mid, sigma of 30 | at most 3 mV | 1.96 mV | no mismatch (systematic -0.18 mV) | 1.73 mV | 2.04 mV, ff_hot | 1.80 mV, ss_hot |
+| offset_high, sigma of 30 | at most 3 mV | 1.80 mV | no mismatch (systematic -0.12 mV) | 1.81 mV | 1.93 mV, ss_hot | 1.97 mV, ss_hot |
+| wakeup | at most 10 us | 2.13 us | 2.35 us | 2.22 us | 2.40 us, ff_hot | 2.58 us, ff_hot |
+| idd | at most 400 uA | 334 uA | 334 uA | 334 uA | (tt only) | (tt only) |
+| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | 0.0001 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.012 uA | 0.016 uA, ff | 0.018 uA, ff |
+| buffer_tt, buffer | at most 5 mV | 0.41 mV | 0.40 mV | 0.41 mV | 1.18 mV, ff_hot | 1.16 mV, ff_hot |
+| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.223, ss_hot 3.0 V | 1.236, ss_hot 3.0 V |
+| phase_margin_ibias_low (own), IBIAS 1.6 uA, 10 samples | at least 55 deg | (ff_hot only) | not run | (ff_hot only) | 60.7 deg, ff_hot 5.5 V | 59.3 deg, ff_hot 5.5 V |
+| ugb_min_ibias_low (own), IBIAS 1.6 uA | at least 3 MHz | (ss_hot only) | not run | (ss_hot only) | 3.81 MHz, ss_hot 3.0 V | 3.68 MHz, ss_hot 3.0 V |
+| startup (own) | at most 10 us | 2.11 us | not run | 2.13 us | 2.38 us, ff_hot | 2.46 us, ff_hot |
+| model_ugb | at most 10 % | not a schematic row | 8.02 % at 3.3 V, model against extraction | 8.02 % at 3.3 V | (tt only) | (tt only) |
+| aol_stretch (stretch) | at least 90 dB | 100.6 dB at 3.0 V | 105.0 dB at 3.3 V | 100.9 dB at 3.0 V | 97.6 dB, ff_hot 3.0 V | 97.8 dB, ff_hot 3.0 V |
+| ugb_ratio_stretch (stretch) | at most 1.2 | 1.069 | 1.055 at 3.3 V | 1.071 | 1.173, ss_hot 3.0 V | 1.168, ss_hot 3.0 V |
 
-The drawn amplifier is 372.1 um by 199.9 um (74,400 um2): the input stage
-142.9 by 121.7 um, the fold 135.8 by 91.3 um, the bias block 184.0 by 42.0 um
-and the output stage 57.4 by 55.7 um, placed as the architecture's floorplan
+Every row is met on both netlists, the two stretch rows included. The model
+agreement error rose from 5.41 % to 8.02 % with the wider sense pairs of the
+SIBRAIL design failures, 4.2, whose later fade the model does not fit (it sets
+each mid-range tail to its rail current over four), and at ss_cold it is now
+11.6 % (`make bandwidth-curve`, not a row).
+
+The drawn amplifier is 379.9 um by 217.7 um (82,700 um2, `make layout`): the
+input stage 142.9 by 134.0 um, the fold 143.6 by 106.3 um, the bias block
+184.0 by 47.4 um and the output stage 57.4 by 55.7 um, placed as the architecture's floorplan
 says, with a channel of met3 rails between the bias block and the upper row.
 `signoff run signoff/sibrail_layout.toml` checks each block and the whole
 amplifier for DRC (KLayout and Magic) and LVS, extracts them, and holds the
@@ -88,8 +96,8 @@ layout fault, one MIM unit of Cc left off CZ, fails LVS. `signoff run
 signoff/sibrail.toml` applies three planted circuit faults, each drawn in the
 schematic and the layout alike, and each must fail its row: TOP1 and TOP2
 crossed in the top cell (buffer at tt), the ENI delay's pull-down drawn short
-(wake-up), and the PMOS boost mirror drawn 1:2 (model agreement, 14.7 %
-against 5.4 %).
+(wake-up), and the PMOS boost mirror drawn 1:2 (model agreement, 16.8 %
+against 8.0 %, model bench on a patched copy at tt).
 
 The wire capacitance that the extraction puts on the nets that set the rows,
 beside the estimates that the schematic carried before the layout (Magic,
@@ -98,15 +106,17 @@ capacitors on each net):
 
 | net | estimate | extracted |
 |---|---|---|
-| OUT1 | 15 fF | 63 fF |
-| Y1 | (in the fold's devices) | 105 fF |
-| TOP1, TOP2 | 25 fF each | 232 fF, 230 fF |
-| BOT1, BOT2 | 25 fF each | 97 fF, 99 fF |
-| INP, INN | (none) | 63 fF, 70 fF |
+| OUT1 | 15 fF | 74 fF |
+| Y1 | (in the fold's devices) | 111 fF |
+| TOP1, TOP2 | 25 fF each | 250 fF, 249 fF |
+| BOT1, BOT2 | 25 fF each | 117 fF, 119 fF |
+| INP, INN | (none) | 66 fF, 73 fF |
 
 TOP1 and TOP2 run through the fold's top-source array, which the estimate did
-not count; the extraction lowers the worst bandwidth from 4.06 to 3.92 MHz and
-the worst phase margin from 59.4 to 58.5 degrees, both at the same corners.
+not count, and grew by about 18 fF each with the wider top sources; BOT1 and
+BOT2 grew by 20 fF with the W=80 bottom cascodes. The extraction lowers the
+worst bandwidth from 4.46 to 4.20 MHz and the worst phase margin from 63.1 to
+62.7 degrees (ac bench, schematic and extraction, ss_hot and ff_hot).
 
 ![The drawn amplifier: blocks, wells, diffusion, poly and metals](doc/layout.png)
 
@@ -116,9 +126,10 @@ amplifier solid and the model, fitted at each corner, dashed.
 
 ![Unity-gain bandwidth and phase margin against common mode](doc/bandwidth.png)
 
-The tail currents and the total gm of the input stage alone (schematic), from
-`make tail-sweep`, show the boost taking over where each main tail leaves saturation,
-at tt and at the narrowest overlap (ss, -40 C, 3.0 V):
+The tail currents and the total gm of the input stage alone, on the
+extraction of the drawn input stage with ideal bias, from `make tail-sweep`,
+show the boost taking over where each main tail leaves saturation, at tt and
+at the narrowest overlap (ss, -40 C, 3.0 V):
 
 ![Tail currents and gm against common mode](doc/input_tail.png)
 
@@ -130,26 +141,26 @@ DECK=budget CORNER=tt` (operating point, schematic) unless another run is named.
 
 | item | budget | simulated |
 |---|---|---|
-| It, each tail in the middle of the range | 8 uA | 7.0 uA PMOS, 9.5 uA NMOS |
-| boosted tail at 0.3 V and VDD - 0.3 V | 32 uA | 33.3 uA PMOS, 33.7 uA NMOS |
+| It, each tail in the middle of the range | 8 uA | 8.13 uA PMOS, 7.78 uA NMOS |
+| boosted tail at 0.3 V and VDD - 0.3 V | 32 uA | 33.2 uA PMOS, 31.9 uA NMOS |
 | IF, each top source | 40 uA | 39.5 uA |
-| bottom mirror at 0.3 V | 56 uA | 56.2 uA |
-| gm/ID of the input devices at It | near 10 per volt | 10.8 PMOS, 9.6 NMOS |
-| PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 38.0 uS against 45.5 uS per pair) |
-| output sink | 120 uA | 112 uA |
-| gm_out | 1.2 mS | 1.38 mS |
-| C1 at OUT1 | under 0.3 pF | 0.20 pF (device capacitances and the 63 fF of extracted OUT1 wire) |
+| bottom mirror at 0.3 V | 56 uA | 56.0 uA |
+| gm/ID of the input devices at It | near 10 per volt | 10.2 PMOS, 10.4 NMOS |
+| PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 41.5 uS against 40.4 uS per pair) |
+| output sink | 200 uA (architecture, 4.8) | 185 uA |
+| gm_out | 1.2 mS | 1.37 mS |
+| C1 at OUT1 | under 0.3 pF | 0.29 pF (device capacitances of the schematic, without the 74 fF of extracted OUT1 wire) |
 | Cc | 2 pF | 2.0 pF, two MIM units of 22.2 um by 22.2 um |
-| Rz | near 6 kOhm | res_high_po 1.41 um by 26 um, about 6 kOhm |
+| Rz | 1.4 times 6 kOhm (architecture, 4.4) | res_high_po 1.41 um by 36 um, about 8.3 kOhm |
 | bias block current | 30 uA | 27.0 uA |
-| input stage current | 52 uA | 43.2 uA |
-| fold current | 80 uA | 79.1 uA |
-| total supply current | 282 uA | 261 uA |
-| bandwidth, middle of the range | 6.4 MHz | 5.68 MHz at 3.0 V, 5.86 MHz at 5.5 V (ac bench, `make`, extracted) |
-| phase margin, typical | 62 deg | 67.1 deg, lowest over common mode (ac bench, `make`, extracted) |
-| offset sigma at 0.3 V | 2.1 mV | 2.12 mV (offset bench, 30 samples, `make`, extracted) |
-| wake-up | 5 us | 1.90 us (wakeup bench, `make`, extracted) |
-| power-down current, 5.5 V and 125 C | 0.3 uA | 0.015 uA (supply bench, `make`, extracted) |
+| input stage current | 52 uA | 43.3 uA |
+| fold current | 80 uA | 78.9 uA |
+| total supply current | about 350 uA (architecture, 4.8) | 334 uA |
+| bandwidth, middle of the range | 6.4 MHz | 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V, lowest over common mode (ac bench, extracted) |
+| phase margin, typical | 62 deg | 71.3 deg, lowest over common mode (ac bench, extracted) |
+| offset sigma at 0.3 V | 2.1 mV | 1.89 mV (offset bench, 30 samples, extracted) |
+| wake-up | 5 us | 2.22 us (wakeup bench, extracted) |
+| power-down current, 5.5 V and 125 C | 0.3 uA | 0.012 uA (supply bench, extracted) |
 
 ## 4 Set-up and use
 
@@ -172,8 +183,10 @@ what it uses and runs `make check`.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything failing stands on the pending list,
-`signoff/pending`, which `make check` prints. At present it holds only the two
-stretch rows that are missed, with their best figures.
+`signoff/pending`, which `make check` prints. Every row, the two stretch rows
+included, is met on the extraction. The list holds two design budgets that are
+missed, the top drop at fast and hot and the mid-range tails at 5.5 V, with
+their best figures.
 
 `make layout` draws the four blocks and the top cell into `build/gds/` (never
 committed); `make check` and `make` draw it first. The other targets are these.
@@ -188,7 +201,7 @@ committed); `make check` and `make` draw it first. The other targets are these.
 | `make layout-picture` | `doc/layout.png` |
 | `make tail-sweep` | the input stage alone, `doc/input_tail.png` |
 | `make crossings` | the corner crossings of the SIBRAIL corners and mismatch record |
-| `make block DECK=<deck> CORNER=<corner> [VDD=<volts>]` | a block deck from `benches/blocks/` at one corner |
+| `make block DECK=<deck> CORNER=<corner> [VDD=<volts>] [IBIAS=<amperes>] [EXTRACTED=1]` | a block deck from `benches/blocks/` at one corner; `EXTRACTED=1` puts the extracted input stage in the tail deck |
 
 ## 5 Files
 
