@@ -798,9 +798,10 @@ extraction is of capacitance only, so wire resistance is not simulated.
 6.3 Open items
 --------------
 
-Every row of the specification is met, the two stretch rows included. Two
-design budgets are missed and stand on the pending list: the top drop at
-ff_hot, 5.5 V, leaves its window of 0.50 to 0.55 V (0.483 to 0.596 V over
+Every row of the specification is met, the two stretch rows included. Three
+design budgets are missed and stand on the pending list. C1 at OUT1 is
+0.304 pF against 0.3 pF, from the longer driver. The top drop at ff_hot,
+5.5 V, leaves its window of 0.50 to 0.55 V (0.483 to 0.596 V over
 common mode and IBIAS 2 to 2.4 uA, with every fold device at least 0.15 V over
 Vdsat), and the mid-range tails at 5.5 V and the fast corners are up to 30 %
 from It, because the PMOS feeds see the supply on their drains. The causes

@@ -105,7 +105,10 @@ Attempt 1. A sink of five W=20 units (185 uA at tt, was 120 uA) with the
 driver at L=0.9 (was 0.5) raised the driver's source-gate voltage with OUT
 at 0.5 V to 0.996 V at 2 uA and 1.027 V at 2.4 uA, and the OUT1 cascode's
 margin to 0.31 and 0.28 V. The sink switch grew to three units for the same
-drop. The supply current at tt, 3.3 V, rose from 261 to 334 uA.
+drop. The supply current at tt, 3.3 V, rose from 261 to 334 uA. The longer
+driver takes C1 to 0.304 pF with the 74 fF of extracted OUT1 wire (budget
+deck at tt), 4 fF over its budget of 0.3 pF; the Rz of 2.9 is sized for it,
+and the item stands on the pending list.
 
 Attempt 2. Widening the top sources alone to W=22.5 for a lower overdrive
 raised their current from 40 to 60 uA a side, since they share VBP with the

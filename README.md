@@ -149,7 +149,7 @@ DECK=budget CORNER=tt` (operating point, schematic) unless another run is named.
 | PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 41.5 uS against 40.4 uS per pair) |
 | output sink | 200 uA (architecture, 4.8) | 185 uA |
 | gm_out | 1.2 mS | 1.37 mS |
-| C1 at OUT1 | under 0.3 pF | 0.29 pF (device capacitances of the schematic, without the 74 fF of extracted OUT1 wire) |
+| C1 at OUT1 | under 0.3 pF | 0.304 pF (device capacitances and the 74 fF of extracted OUT1 wire), 4 fF over, from the longer driver; the phase margin rows hold |
 | Cc | 2 pF | 2.0 pF, two MIM units of 22.2 um by 22.2 um |
 | Rz | 1.4 times 6 kOhm (architecture, 4.4) | res_high_po 1.41 um by 36 um, about 8.3 kOhm |
 | bias block current | 30 uA | 27.0 uA |
@@ -185,8 +185,8 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything failing stands on the pending list,
 `signoff/pending`, which `make check` prints. Every row, the two stretch rows
 included, is met on the extraction. The list holds two design budgets that are
-missed, the top drop at fast and hot and the mid-range tails at 5.5 V, with
-their best figures.
+missed, the top drop at fast and hot and the mid-range tails at 5.5 V, and
+C1 4 fF over its 0.3 pF, with their best figures.
 
 `make layout` draws the four blocks and the top cell into `build/gds/` (never
 committed); `make check` and `make` draw it first. The other targets are these.
