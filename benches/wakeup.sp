@@ -13,6 +13,11 @@ vin  ins 0 {vdd/2}
 rin  ins inp 1k
 vfb  out inn 0
 
+* Gear integration: the trapezoidal rule leaves a slowly decaying ringing
+* of tens of uA on i(vdd) after the release's switch edges, which the 10 %
+* supply band of the wake-up time would read as a late wake-up.
+.option method=gear
+
 .control
 set num_threads=1
 op

@@ -26,7 +26,10 @@ IBIAS_ROW = [
     ("dummy",   2,      8,    "VSS",   "VSS",   "VSS"),
 ]
 CAP_ROW = [
-    ("xccmp",   10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpa",  10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpb",  10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpc",  10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpd",  10,     10,   "VSS",   "CMP",   "VSS"),
 ]
 LOGIC_N_ROW = [
     ("xien_n",  1,      0.5,  "ENB",   "EN",    "VSS"),

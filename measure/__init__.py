@@ -6,6 +6,7 @@ from .errors import MeasureError
 from .figures import (
     Loop,
     Wake,
+    departure,
     loop_figures,
     max_error,
     rise_time,
@@ -21,6 +22,7 @@ __all__ = [
     "Loop",
     "MeasureError",
     "Wake",
+    "departure",
     "loop_figures",
     "max_error",
     "read_raw",

@@ -22,6 +22,8 @@ def _parser():
     wakeup.add_argument("rundir")
     wakeup.add_argument("--after", type=float, default=0.0, metavar="T")
     wakeup.add_argument("--figure", default="t_wake_us", metavar="NAME")
+    wakeup.add_argument("--disturbance", default=None, metavar="NAME",
+                        help="also print the largest |OUT - final| after EN rises, in mV")
 
     supply = commands.add_parser("supply")
     supply.add_argument("rundir")
@@ -38,7 +40,7 @@ def _figures(args):
     if args.bench == "supply":
         return benches.supply(args.rundir, args.on, args.off)
     if args.bench == "wakeup":
-        return benches.wakeup(args.rundir, args.after, args.figure)
+        return benches.wakeup(args.rundir, args.after, args.figure, args.disturbance)
     if args.bench == "buffer":
         return benches.buffer(args.rundir, args.start)
     return getattr(benches, args.bench)(args.rundir)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasureError
-from .figures import loop_figures, max_error, wake_time, window, window_mean, worst
+from .figures import departure, loop_figures, max_error, wake_time, window, window_mean, worst
 from .raw import read_raw
 
 SERVO_LIMIT = 10e-3     # V, |v(out) - v(mid)| at an offset point
@@ -93,7 +93,7 @@ def offset(rundir):
 
 # ---------------------------------------------------------------- wakeup
 
-def wakeup(rundir, after=0.0, figure="t_wake_us"):
+def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None):
     rundir = _folder(rundir)
     op = read_raw(rundir / "wakeup_op.raw", ["v(out)", "i(vdd)"], "op")
     path = rundir / "wakeup_tran.raw"
@@ -107,7 +107,12 @@ def wakeup(rundir, after=0.0, figure="t_wake_us"):
     if wake.unsettled:
         print(f"measure wakeup: {path}: {wake.unsettled} ends outside its band around the EN-high "
               f"operating point, so {figure} is only a lower bound", file=sys.stderr)
-    return [(figure, wake.seconds * 1e6)]
+    figures = [(figure, wake.seconds * 1e6)]
+    if disturbance:
+        with _about(path):
+            step = departure(tran["time"], tran["v(out)"], tran["v(en)"], op["v(out)"][0], after)
+        figures.append((disturbance, step * 1e3))
+    return figures
 
 
 # ---------------------------------------------------------------- supply

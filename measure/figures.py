@@ -138,6 +138,16 @@ def wake_time(t, out, idd, en, out_final, idd_final, after=0.0):
     return Wake(settled - t_en, "")
 
 
+def departure(t, out, en, out_final, after=0.0):
+    """Largest |OUT - out_final| from EN rising (after `after`) to the end."""
+    t_en = rise_time(t, en, after)
+    t, out = _waveform(t, out)
+    keep = t >= t_en
+    if not keep.any():
+        raise MeasureError(f"no samples after EN rises at {t_en:.6g} s")
+    return float(np.max(np.abs(out[keep] - out_final)))
+
+
 def window(t, y, t1, t2):
     """Samples of y within t1..t2, with interpolated end points."""
     t, y = _waveform(t, y)

@@ -87,10 +87,14 @@ xncd     NCG   NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3.3   l=11.5 ad=
 xcmp_p   CMP   VBP   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=11.25 l=9    ad=3.263 as=3.263 pd=23.08 ps=23.08
 * IBIAS diode width at twice its length, about 1 uA
 xcmp_n   CMP   IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
-* NMOS gate capacitor of about 0.3 pF to VSS, sets the ENI delay. To VSS,
-* so that a supply ramp with EN tied high does not drag CMP up and latch
-* ENI before VBP is biased.
-xccmp    VSS   CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
+* NMOS gate capacitor of about 1.2 pF to VSS in four units, sets the ENI
+* delay: about 1 us after VBN has settled, which the output stage needs to
+* bring Cc to the driver's operating level. To VSS, so that a supply ramp
+* with EN tied high does not drag CMP up and latch ENI before VBP is biased.
+xccmpa   VSS   CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
+xccmpb   VSS   CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
+xccmpc   VSS   CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
+xccmpd   VSS   CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=10    l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58
 * L=10 limits the crowbar current while CMP ramps through the threshold
 xcmp1_n  CMP1  CMP   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=10   ad=0.29  as=0.29  pd=2.58  ps=2.58
 * Twice the NMOS width, same length
@@ -107,7 +111,7 @@ xcmp3_p  CMP3  CMP2  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=
 * instead of following the CMP ramp. Weak enough for the power-down
 * switch to override it.
 xlat     CMP   CMP3  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
-* Drives the output stage clamp and switch gates, about 0.1 pF
+* Drives the output stage branch switch and phase inverters, about 0.05 pF
 xeni_n   ENI   CMP3  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 * Twice the NMOS width
 xeni_p   ENI   CMP3  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58

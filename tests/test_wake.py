@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, rise_time, settle_time, wake_time
+from measure import MeasureError, departure, rise_time, settle_time, wake_time
 
 T        = np.linspace(0, 10e-6, 20001)    # 0.5 ns steps
 T_EN     = 1.0005e-6                       # EN crosses half of 3.3 V here
@@ -152,3 +152,37 @@ def test_enable_pulse_search_start_must_be_low():
         rise_time(T, EN_PULSE * (T < 2e-6), after=2e-6)
     with pytest.raises(MeasureError, match="ends before"):
         rise_time(T, EN_PULSE, after=20e-6)
+
+
+# ---------------------------------------------------------------- disturbance
+# A dip of 0.2 V and a bump of 0.1 V after EN, in both orders, then settled;
+# a larger excursion before EN rises must not count.
+
+def pulse(t0, height, width=50e-9):
+    return np.where((T >= t0) & (T < t0 + width), height, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(-0.2, 0.1), (0.1, -0.2)], ids=["dip_first", "bump_first"])
+def test_departure_takes_largest_magnitude(first, second):
+    out = OUT_HIGH + pulse(1.5e-6, first) + pulse(2.5e-6, second)
+    assert departure(T, out, EN, OUT_HIGH) == pytest.approx(0.2, abs=1e-12)
+
+
+def test_departure_ignores_time_before_enable():
+    out = OUT_HIGH + pulse(0.5e-6, 0.8) + pulse(2e-6, -0.05)
+    assert departure(T, out, EN, OUT_HIGH) == pytest.approx(0.05, abs=1e-12)
+
+
+def test_departure_counts_from_second_rise():
+    out = OUT_HIGH + pulse(1.5e-6, -0.6) + pulse(3.5e-6, 0.03)
+    assert departure(T, out, EN_PULSE, OUT_HIGH, after=2e-6) == pytest.approx(0.03, abs=1e-12)
+
+
+def test_departure_against_final_not_start():
+    out = exponential(1.5, OUT_HIGH, 100e-9)
+    assert departure(T, out, EN, OUT_HIGH) == pytest.approx(OUT_HIGH - 1.5, rel=1e-3)
+
+
+def test_departure_needs_enable_edge():
+    with pytest.raises(MeasureError, match="never rises"):
+        departure(T, np.full_like(T, OUT_HIGH), np.zeros_like(T), OUT_HIGH)
