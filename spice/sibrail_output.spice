@@ -52,19 +52,17 @@ xdn  OUT1 HOLD D    VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.
 xdp  OUT1 RUN  D    VDD sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- compensation
-* Rz near 8.3 kOhm in series with Cc = 2 pF, two MIM units of 1 pF. Rz puts
-* the zero on the output pole at ff_hot with low resistors, where the phase
-* margin is least. The bottom plates face OUT, which is driven, to keep their
-* parasitic off OUT1. The branch switch closes on ENI, a few ns before the
-* release, when Cc has followed OUT1 through Rs for about 1 us. Its PMOS is
-* four W=20 units: narrower, it adds kilohms to Rz at 3.0 V and the slow
-* corners, which lifts the bandwidth in the transitions and the ratio.
+* Rz near 7.2 kOhm in series with Cc = 2 pF, two MIM units of 1 pF. With the
+* branch switch (near 1 kOhm at 3.0 V, less at 5.5 V) it puts the zero on
+* the output pole at ff_hot with low resistors, where the phase margin is
+* least; a longer Rz lifts the bandwidth in the transitions and the ratio.
+* The bottom plates face OUT, which is driven, to keep their parasitic off
+* OUT1. The branch switch closes on ENI, a few ns before the release, when
+* Cc has followed OUT1 through Rs for about 1 us. A wider switch injects
+* enough charge into OUT1 to move OUT by 0.3 V at ff_cold.
 xzn  OUT1 ENI  RZA  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-xzpa  OUT1 ENB  RZA  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.5 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xzpb  OUT1 ENB  RZA  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.5 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xzpc  OUT1 ENB  RZA  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.5 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xzpd  OUT1 ENB  RZA  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.5 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrz  RZA  CZ   VSS      sky130_fd_pr__res_high_po    w=1.41 l=36
+xzp  OUT1 ENB  RZA  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xrz  RZA  CZ   VSS      sky130_fd_pr__res_high_po    w=1.41 l=31
 xcc1 CZ   OUT           sky130_fd_pr__cap_mim_m3_1   w=22.2 l=22.2
 xcc2 CZ   OUT           sky130_fd_pr__cap_mim_m3_1   w=22.2 l=22.2
 * Rs near 0.7 MOhm: with Cc and the load in series, a time constant near
