@@ -185,6 +185,28 @@ block:
 	cd $$dir && ngspice -b $(CURDIR)/benches/blocks/$(DECK).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' ; \
 	! grep -qiE '^error|fatal|singular|timestep too small' run.log
 
+# ---------------------------------------------------------------- headroom table
+# The headroom deck on the schematic at every corner, each at its own supply,
+# with IBIAS 20 % low, nominal and 20 % high, two runs at a time. The table
+# gives the least margin over Vdsat of each fold device against its budget,
+# and the target fails if a run is missing or a margin is short.
+HEADROOM_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+HEADROOM_BIASES  := 1.6u 2u 2.4u
+HEADROOM_RUNS    := $(foreach corner,$(HEADROOM_CORNERS),$(foreach bias,$(HEADROOM_BIASES),$(corner)-$(bias)))
+HEADROOM_DIRS    := $(foreach run,$(HEADROOM_RUNS),build/blocks/headroom/$(subst -,_,$(run))A)
+
+.PHONY: headroom-table $(HEADROOM_RUNS:%=headroom-%)
+
+headroom-table: venv
+	@rm -rf $(HEADROOM_DIRS); status=0; \
+	$(MAKE) --no-print-directory -k -j 2 $(HEADROOM_RUNS:%=headroom-%) || status=1; \
+	python3 -m measure.headroom $(HEADROOM_DIRS) || status=1; exit $$status
+
+$(HEADROOM_RUNS:%=headroom-%): headroom-%:
+	@run=$*; mkdir -p build/blocks; \
+	$(MAKE) --no-print-directory block DECK=headroom CORNER=$${run%-*} IBIAS=$${run##*-} \
+	    > build/blocks/headroom-$$run.log 2>&1 || { cat build/blocks/headroom-$$run.log; exit 1; }
+
 # ---------------------------------------------------------------- datasheet
 # Every datasheet bench at tt and the four extreme corners on the extraction
 # of the drawn amplifier, the noise bench on the schematic, and 300 offset
