@@ -196,7 +196,7 @@ DS_SIM     := signoff sim benches/datasheet.toml -j 2
 DS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DS_TT      := $(DS)/extracted/spec
 
-.PHONY: datasheet
+.PHONY: datasheet datasheet-curves
 
 datasheet: venv layout
 	@rm -rf $(DS); mkdir -p $(DS); status=0; \
@@ -213,4 +213,33 @@ datasheet: venv layout
 	run step python3 -m measure.curves step doc/step.png $(DS_TT)/slew/tt --label "tt, extracted"; \
 	python3 -m measure.datasheet table $(DS) --samples $(DS)/offset/spec/offset \
 	    --out $(DS)/characteristics.md || status=1; \
-	echo; cat $(DS)/characteristics.md; exit $$status
+	echo; cat $(DS)/characteristics.md; \
+	$(MAKE) --no-print-directory datasheet-curves || status=1; exit $$status
+
+# ---------------------------------------------------------------- datasheet curves
+# Phase margin and buffer overshoot against load capacitance at tt and
+# ff_hot, the buffer-use phase margin at ff_hot with IBIAS 2 uA and 1.6 uA,
+# and both supply rejections at tt. SCHEMATIC=1 runs the schematic instead
+# of the extraction and leaves its runs and curves in build/curves_schematic,
+# so the committed curves in doc/ stay those of the extraction.
+CURVES         := build/curves$(if $(SCHEMATIC),_schematic)
+CURVES_SIM     := signoff sim benches/datasheet.toml -j 2 $(if $(SCHEMATIC),--schematic)
+CURVES_NETLIST := $(if $(SCHEMATIC),schematic,extracted)
+CURVES_PNG     := $(if $(SCHEMATIC),$(CURVES),doc)
+LOADS          := 10p,22p,47p,100p
+
+datasheet-curves: venv layout
+	@rm -rf $(CURVES); mkdir -p $(CURVES); status=0; \
+	run() { log=$$1; shift; echo "$$*"; "$$@" > $(CURVES)/$$log.log 2>&1 || { echo "failed, see $(CURVES)/$$log.log"; status=1; }; }; \
+	run load $(CURVES_SIM) load_margin load_step --corner tt,ff_hot --at cload=$(LOADS) --out $(CURVES)/load; \
+	run buffer $(CURVES_SIM) buffer_margin --corner ff_hot --at ibias=2u,1.6u --out $(CURVES)/buffer; \
+	run rejection $(CURVES_SIM) rejection --corner tt --out $(CURVES)/rejection; \
+	run load_table python3 -m measure.datasheet loads $(CURVES)/load --out $(CURVES)/load.md; \
+	run buffer_table python3 -m measure.datasheet buffers $(CURVES)/buffer --out $(CURVES)/buffer.md; \
+	run rejection_figures python3 -m measure.datasheet rejection $(CURVES)/rejection/spec/rejection/tt; \
+	run load_curve python3 -m measure.curves load $(CURVES_PNG)/load.png $(CURVES)/load \
+	    --label "$(CURVES_NETLIST), make datasheet-curves"; \
+	run rejection_curve python3 -m measure.curves rejection $(CURVES_PNG)/rejection.png \
+	    $(CURVES)/rejection/spec/rejection/tt --label "tt, $(CURVES_NETLIST), make datasheet-curves"; \
+	for table in load buffer; do echo; cat $(CURVES)/$$table.md 2>/dev/null; done; \
+	echo; cat $(CURVES)/rejection_figures.log; exit $$status

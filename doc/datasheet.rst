@@ -347,6 +347,16 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - 32.7 dB
      - ss_hot
      - extracted
+   * - PSRR from VSS, DC
+     - 75.8 dB
+     - 72.3 dB
+     - ss_cold
+     - extracted
+   * - PSRR from VSS, 100 kHz
+     - 61.0 dB
+     - 59.4 dB
+     - ss_hot
+     - extracted
    * - input noise density, 1 kHz (estimate)
      - 137 nV/rtHz
      - 157 nV/rtHz
@@ -402,10 +412,127 @@ noise over 4kTR, which is 1.000 at every corner, so the poly resistors make
 their thermal noise. Four devices that are fully on (the output stage's sink
 switches xnea to xnec, and xien_n and xcmp3_n in the bias block) get negative
 thermal noise from the PDK's model. They remove at most 0.003 ppm of the
-output noise power, so the estimate stands. PSRR from VSS is not simulated,
-because the fixture ties VSS to ground.
+output noise power, so the estimate stands.
 
-3.4 Model against transistors
+Supply rejection is the open-loop differential gain over the gain from a
+supply pin to OUT, with the inputs held at VDD/2 by the ac bench's servo. The
+table gives both at tt (``make datasheet-curves``, rejection deck).
+
+.. list-table:: Supply rejection at tt, extracted (make datasheet-curves)
+   :header-rows: 1
+
+   * - frequency
+     - PSRR from VDD
+     - PSRR from VSS
+   * - 1 Hz
+     - 75.1 dB
+     - 75.8 dB
+   * - 1 kHz
+     - 72.2 dB
+     - 75.8 dB
+   * - 10 kHz
+     - 55.3 dB
+     - 74.7 dB
+   * - 100 kHz
+     - 35.3 dB
+     - 61.0 dB
+
+The rejection of VDD falls as the bandwidth over frequency from about 1 kHz,
+and follows the open-loop gain from there (the rejection curve). Above the
+dominant pole, Cc ties the PMOS driver's gate (OUT1) to OUT, so a ripple on
+VDD appears across the driver's source and gate, and reaches OUT with a gain
+near one. A cascoded Miller connection into the fold would remove the path,
+but the specification fixes Miller compensation with a nulling resistor. The
+rejection of VSS stays above 74 dB up to 10 kHz.
+
+3.4 Capacitive load and buffer use
+----------------------------------
+
+The phase margin falls as the load capacitance rises, since the load sets the
+output pole. The table gives the open-loop phase margin and the unity-gain
+buffer's overshoot with 10 pF to 100 pF, each in parallel with 50 kOhm to
+VDD/2, at tt and ff_hot. The phase margin is taken with the servo holding OUT
+at VDD/2 and the common mode at VDD/2. The overshoot is that of a 50 mV step
+about VDD/2 with 1 ns edges through 1 kOhm, past the level to which OUT
+settles, and is the larger of the rising and falling steps.
+
+.. list-table:: Load capacitance, extracted (make datasheet-curves)
+   :header-rows: 1
+
+   * - load
+     - phase margin, tt 3.3 V
+     - overshoot, tt 3.3 V
+     - phase margin, ff_hot 5.5 V
+     - overshoot, ff_hot 5.5 V
+   * - 10 pF
+     - 75.9 deg
+     - 1.7 %
+     - 68.2 deg
+     - 8.7 %
+   * - 22 pF
+     - 60.9 deg
+     - 14.7 %
+     - 53.6 deg
+     - 22.4 %
+   * - 47 pF
+     - 45.1 deg
+     - 29.1 %
+     - 38.4 deg
+     - 37.8 %
+   * - 100 pF
+     - 32.0 deg
+     - 43.2 %
+     - 26.3 deg
+     - 51.7 %
+
+The largest load for a given phase margin is interpolated between the loads
+on either side, with the margin linear in the logarithm of the load.
+
+.. list-table:: Largest load capacitance, extracted (make datasheet-curves)
+   :header-rows: 1
+
+   * - phase margin
+     - tt, 3.3 V
+     - ff_hot, 5.5 V
+   * - 45 deg
+     - 47.2 pF
+     - 33.8 pF
+   * - 55 deg
+     - 29.1 pF
+     - 20.4 pF
+
+A load of up to 20 pF therefore keeps the 55 degrees of the specification at
+both corners, and one of up to 33 pF keeps 45 degrees.
+
+In a unity-gain buffer, OUT sits at the input common mode, and the load
+draws its current from the output stage. The table gives the open-loop phase
+margin with the servo holding OUT at the common mode (the buffer use) at
+ff_hot, 5.5 V, where the margin is least, with the rated load and IBIAS at
+2 uA and 20 % low.
+
+.. list-table:: Phase margin in buffer use, ff_hot 5.5 V, extracted (make datasheet-curves)
+   :header-rows: 1
+
+   * - IBIAS
+     - OUT at 0.5 V
+     - OUT at VDD/2
+     - OUT at VDD - 0.5 V
+   * - 2.0 uA
+     - 65.2 deg
+     - 68.2 deg
+     - 64.7 deg
+   * - 1.6 uA
+     - 60.6 deg
+     - 66.0 deg
+     - 62.5 deg
+
+At the ends of the output range the margin is 3 to 5 degrees under that with
+OUT at VDD/2, because the load current and the output level move the output
+stage's operating point.
+On the schematic (``make datasheet-curves SCHEMATIC=1``) the same case gives
+64.5 and 59.8 degrees with OUT at 0.5 V.
+
+3.5 Model against transistors
 -----------------------------
 
 The Verilog-A model takes its parameters from the four blocks simulated at
@@ -542,6 +669,20 @@ Each curve is drawn by a committed script from the run named below it.
    Large-signal step in both directions, unity gain, tt, extracted (``make
    datasheet``, slew deck).
 
+.. figure:: load.png
+
+   Open-loop phase margin with OUT held at VDD/2, and the unity-gain buffer's
+   overshoot on a 50 mV step, against load capacitance in parallel with
+   50 kOhm, at tt and ff_hot, extracted. The crosses mark the largest load
+   for 45 and 55 degrees (``make datasheet-curves``, load_margin and
+   load_step decks).
+
+.. figure:: rejection.png
+
+   Rejection of VDD and of VSS, CMRR and the open-loop gain against
+   frequency at VDD/2, tt, extracted (``make datasheet-curves``, rejection
+   deck). Above about 1 kHz the rejection of VDD follows the open-loop gain.
+
 .. figure:: crossover.png
 
    Crossover-distortion record of the model (``make crossover``), from the
@@ -581,7 +722,9 @@ the output drops fast through its first volt and recovers by about 0.15 V
 near 0.1 us at tt (the step curve), while the driver turns back on, and then
 slews. A load resistance under 50 kOhm raises VOL, since the sink must carry
 the load current at VOL. A larger capacitive load lowers the phase margin,
-which is 62.7 degrees at worst with 10 pF.
+which is 62.7 degrees at worst with 10 pF. A load of more than 20 pF takes
+the margin under 55 degrees at ff_hot, and one of more than 33 pF under
+45 degrees (section 3.4).
 
 5.3 Bias current
 ----------------
@@ -768,6 +911,11 @@ The table lists every run behind the figures of this datasheet.
    * - ``make model-benches``
      - model fitted at tt, sign-off decks on the model
      - model
+   * - ``make datasheet-curves`` (also run by ``make datasheet``)
+     - load_margin and load_step decks with 10, 22, 47 and 100 pF at tt and
+       ff_hot; buffer_margin deck at ff_hot with IBIAS 2 uA and 1.6 uA;
+       rejection deck at tt
+     - extracted (``SCHEMATIC=1`` for the schematic)
    * - ``make bandwidth-curve``
      - model bench at the five corners
      - extracted and model
@@ -789,10 +937,11 @@ The table lists every run behind the figures of this datasheet.
 -----------
 
 The noise is an estimate from ``.noise`` on the schematic, and no transient
-noise was run. PSRR from VSS was not simulated. The offset over 300 samples
+noise was run. The load capacitance was swept at tt and ff_hot only, and the
+buffer-use margin was taken at ff_hot only. The offset over 300 samples
 was run at tt and ss_cold only, the ss_cold run on an earlier drawing. The
 model was compared with the transistors on bandwidth across common mode at
-the five corners and on the other figures of section 3.4 at tt alone. The
+the five corners and on the other figures of section 3.5 at tt alone. The
 extraction is of capacitance only, so wire resistance is not simulated.
 
 6.3 Open items

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .datasheet import offset_samples
+from .datasheet import LOAD_LIMITS, corners, load_limit, load_runs, offset_samples, rejection_spectra
 from .errors import MeasureError
 from .raw import read_raw
 
@@ -136,6 +136,63 @@ def step(output, label, rundir):
     _save(figure, output)
 
 
+# ---------------------------------------------------------------- capacitive load
+
+def load(output, label, root, config="benches/datasheet.toml"):
+    """Phase margin and buffer overshoot against load capacitance, every corner."""
+    corner_table = corners(config)
+    curves = load_runs(root, corner_table)
+    pyplot = _pyplot()
+    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=SIZE)
+    for corner in (name for name in corner_table if name in curves):
+        points = curves[corner]
+        loads = np.array([point[0] for point in points])
+        margins = [point[1]["pm_deg"] for point in points]
+        overshoots = [max(point[2]["overshoot_rise_pct"], point[2]["overshoot_fall_pct"]) for point in points]
+        name = f"{corner}, {corner_table[corner][0]:g} V"
+        line, = upper.semilogx(loads * 1e12, margins, marker="o", label=name)
+        lower.semilogx(loads * 1e12, overshoots, marker="o", color=line.get_color(), label=name)
+        for degrees in LOAD_LIMITS:
+            limit = load_limit(loads, margins, degrees)
+            upper.plot([limit * 1e12], [degrees], marker="x", markersize=8, color=line.get_color())
+    for degrees in LOAD_LIMITS:
+        upper.axhline(degrees, color="grey", linestyle=":")
+    upper.set_ylabel("phase margin (deg)")
+    upper.set_title(f"Phase margin (OUT at VDD/2) and buffer overshoot against load\n({label})")
+    upper.legend()
+    lower.set_ylabel("overshoot, 50 mV step (%)")
+    lower.set_xlabel("load capacitance in parallel with 50 kOhm to VDD/2 (pF)")
+    ticks = sorted({point[0] * 1e12 for points in curves.values() for point in points})
+    lower.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    lower.minorticks_off()
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    _save(figure, output)
+
+
+# ---------------------------------------------------------------- rejection
+
+def rejection(output, label, rundir, low=10.0, high=10e6):
+    """PSRR of both supplies and CMRR against frequency, with the open-loop gain."""
+    freq, spectra = rejection_spectra(rundir)
+    # ngspice ends a decade sweep a few ulps either side of its stop
+    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"{rundir}: the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover "
+                           f"{low:g} to {high:g} Hz")
+    keep = (freq >= low * (1 - 1e-6)) & (freq <= high * (1 + 1e-6))
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for key, name, style in (("psrr_vdd", "PSRR+ (VDD)", "-"), ("psrr_vss", "PSRR- (VSS)", "-"),
+                             ("cmrr", "CMRR", "--"), ("gain", "open-loop gain", ":")):
+        axes.semilogx(freq[keep], 20 * np.log10(spectra[key][keep]), linestyle=style, label=name)
+    axes.set_title(f"Supply and common-mode rejection, VCM = VDD/2\n({label})")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dB")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend()
+    _save(figure, output)
+
+
 # ---------------------------------------------------------------- command line
 
 CURVES = {
@@ -143,6 +200,8 @@ CURVES = {
     "offset_histogram": (offset_histogram, 1, 2),
     "wakeup":           (wakeup, 1, 1),
     "step":             (step, 1, 1),
+    "load":             (load, 1, 1),
+    "rejection":        (rejection, 1, 1),
 }
 
 

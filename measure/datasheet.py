@@ -13,8 +13,7 @@ import numpy as np
 
 from . import benches
 from .errors import CommandParser, MeasureError
-from .figures import format_figure
-from .figures import worst
+from .figures import format_figure, loop_figures, worst
 from .raw import open_plot, read_raw
 
 BOLTZMANN   = 1.380649e-23  # J/K
@@ -33,10 +32,18 @@ STEP_LEAST  = 0.1           # V, least input step
 EN_TOP      = 0.99          # of max v(en), enabled plateau
 IDD_AWAKE   = 10e-6         # A
 
+SMALL_LEAST = 10e-3         # V, least input step for overshoot
+SETTLED     = 0.2           # of the span after an edge, taken as the final level
+SETTLED_PP  = 0.01          # of the output step, peak to peak allowed there
+HOLD_LIMIT  = 5e-3          # V, OUT from the servo's target
+LOAD_LIMITS = (45.0, 55.0)  # deg
+LEVELS      = ("low", "mid", "high")
+
 SUPPLY_ON   = (10e-6, 19e-6)
 SUPPLY_OFF  = (30e-6, 40e-6)
 
 AC_FILE     = re.compile(r"ac_(\d+)\.raw")
+BUFFER_FILE = re.compile(r"buffer_margin_(\d+)\.raw")
 SAMPLE_RUN  = re.compile(r".*_sample_(\d+)")
 
 
@@ -115,45 +122,66 @@ def swing(rundir):
 def slew_rates(t, out, inp):
     """Slowest rising and falling slew (V/s), 20 % to 80 % of each output step."""
     t, out = _waveform(t, out)
-    t, inp = _waveform(t, inp)
-    low, high = inp.min(), inp.max()
-    step = high - low
-    if step < STEP_LEAST:
-        raise MeasureError(f"the input moves {step:.4g} V, no step")
-
-    above = inp >= 0.5 * (low + high)
-    edges = np.nonzero(above[1:] != above[:-1])[0] + 1
-    bounds = [0, *edges, t.size]
     rates = {"rising": [], "falling": []}
-    for number, edge in enumerate(edges):
-        rising = bool(above[edge])
-        kind = "rising" if rising else "falling"
-        direction = 1 if rising else -1
-
-        # The edge starts where the input last sat at its level before it;
-        # the levels are medians, since the pins ring a little at each edge.
-        before = inp[bounds[number]:edge]
-        old_level, new_level = np.median(before), np.median(inp[edge:bounds[number + 2]])
-        resting = np.nonzero(np.abs(before - old_level) <= EDGE_REST * abs(new_level - old_level))[0]
-        if resting.size == 0:
-            raise MeasureError(f"the input has no settled level before its {kind} edge at {t[edge]:.6g} s")
-        start = bounds[number] + resting[-1]
-        end = bounds[number + 2] - 1
-
-        first, last = out[start], out[end]
-        moved = last - first
-        if direction * moved < 0.5 * abs(new_level - old_level):
-            raise MeasureError(
-                f"OUT moves {moved:+.4g} V after the {kind} input edge at {t[edge]:.6g} s, "
-                f"against an input step of {new_level - old_level:+.4g} V")
-        t_from = _first_crossing(t, out, start, end, first + SLEW_FROM * moved, direction)
-        t_to = _first_crossing(t, out, start, end, first + SLEW_TO * moved, direction)
-        rates[kind].append((SLEW_TO - SLEW_FROM) * abs(moved) / (t_to - t_from))
+    for edge in input_edges(t, inp):
+        first, last = out[edge.start], out[edge.end]
+        moved = _output_step(t, edge, first, last)
+        t_from = _first_crossing(t, out, edge.start, edge.end, first + SLEW_FROM * moved, edge.direction)
+        t_to = _first_crossing(t, out, edge.start, edge.end, first + SLEW_TO * moved, edge.direction)
+        rates[edge.kind].append((SLEW_TO - SLEW_FROM) * abs(moved) / (t_to - t_from))
 
     for kind, found in rates.items():
         if not found:
             raise MeasureError(f"no {kind} input edge")
     return worst(rates["rising"], "min"), worst(rates["falling"], "min")
+
+
+class Edge(NamedTuple):
+    kind:      str          # rising or falling
+    direction: int
+    time:      float        # s, input through mid-level
+    start:     int          # last settled input sample before the edge
+    end:       int          # last sample before the next edge, or of the run
+    old_level: float
+    new_level: float
+
+
+def input_edges(t, inp, least=STEP_LEAST):
+    """Every edge of a stepped input, with the span it governs."""
+    t, inp = _waveform(t, inp)
+    low, high = inp.min(), inp.max()
+    step = high - low
+    if step < least:
+        raise MeasureError(f"the input moves {step:.4g} V, no step")
+
+    above = inp >= 0.5 * (low + high)
+    crossings = np.nonzero(above[1:] != above[:-1])[0] + 1
+    bounds = [0, *crossings, t.size]
+    edges = []
+    for number, crossing in enumerate(crossings):
+        rising = bool(above[crossing])
+        kind = "rising" if rising else "falling"
+
+        # The edge starts where the input last sat at its level before it;
+        # the levels are medians, since the pins ring a little at each edge.
+        before = inp[bounds[number]:crossing]
+        old_level, new_level = np.median(before), np.median(inp[crossing:bounds[number + 2]])
+        resting = np.nonzero(np.abs(before - old_level) <= EDGE_REST * abs(new_level - old_level))[0]
+        if resting.size == 0:
+            raise MeasureError(
+                f"the input has no settled level before its {kind} edge at {t[crossing]:.6g} s")
+        edges.append(Edge(kind, 1 if rising else -1, float(t[crossing]), bounds[number] + resting[-1],
+                          bounds[number + 2] - 1, float(old_level), float(new_level)))
+    return edges
+
+
+def _output_step(t, edge, first, last):
+    moved = last - first
+    if edge.direction * moved < 0.5 * abs(edge.new_level - edge.old_level):
+        raise MeasureError(
+            f"OUT moves {moved:+.4g} V after the {edge.kind} input edge at {edge.time:.6g} s, "
+            f"against an input step of {edge.new_level - edge.old_level:+.4g} V")
+    return moved
 
 
 def slew(rundir):
@@ -165,6 +193,50 @@ def slew(rundir):
     return [
         ("slew_rise_v_us", rising / 1e6),
         ("slew_fall_v_us", falling / 1e6),
+    ]
+
+
+# ---------------------------------------------------------------- small step
+
+def step_overshoots(t, out, inp):
+    """Largest overshoot of OUT past its settled level after a rising and
+    after a falling input step, as a fraction of the output step."""
+    t, out = _waveform(t, out)
+    found = {"rising": [], "falling": []}
+    edges = input_edges(t, inp, least=SMALL_LEAST)
+
+    # Each span ends where the next input edge starts, ahead of its
+    # mid-level crossing, by which time OUT has begun to follow it.
+    ends = [following.start for following in edges[1:]] + [edges[-1].end]
+    for edge, end in zip(edges, ends):
+        span = out[edge.start:end + 1]
+        tail = span[-max(2, int(SETTLED * span.size)):]
+        final = float(np.mean(tail))
+        moved = _output_step(t, edge, out[edge.start], final)
+        if np.ptp(tail) > SETTLED_PP * abs(moved):
+            raise MeasureError(
+                f"OUT has not settled after the {edge.kind} input edge at {edge.time:.6g} s "
+                f"({np.ptp(tail) * 1e3:.4g} mV over the last {SETTLED:.0%} of its span)")
+        found[edge.kind].append(float(np.max(edge.direction * (span - final))) / abs(moved))
+
+    for kind, values in found.items():
+        if not values:
+            raise MeasureError(f"no {kind} input edge")
+    return worst(found["rising"], "max"), worst(found["falling"], "max")
+
+
+def load_step(rundir):
+    rundir = _folder(rundir)
+    path = rundir / "load_step.raw"
+    raw = read_raw(path, ["time", "v(out)", "v(inp)", "cload_f"], "tran")
+    with _about(path):
+        rising, falling = step_overshoots(raw["time"], raw["v(out)"], raw["v(inp)"])
+        load = _constant(raw["cload_f"], "cload_f")
+    return [
+        ("cload_pf",           load * 1e12),
+        ("overshoot_rise_pct", rising * 100),
+        ("overshoot_fall_pct", falling * 100),
+        ("overshoot_pct",      max(rising, falling) * 100),
     ]
 
 
@@ -195,21 +267,19 @@ def rejection_ratios(freq, differential, common, supply):
     solved from the first two runs together, and the supply gain is what
     remains of the third.
     """
+    gain_dm, gain_cm = mode_gains(freq, differential, common)
+    gain_ps = supply_gain(freq, "supply", supply, "vdd", gain_dm, gain_cm)
+    return np.abs(gain_dm / gain_cm), np.abs(gain_dm / gain_ps)
+
+
+def mode_gains(freq, differential, common):
+    """Differential and common-mode gains from the two input runs."""
     freq = np.asarray(freq, dtype=float)
-    runs = {"differential": differential, "common-mode": common, "supply": supply}
-    for name, run in runs.items():
-        for key in ("out", "inp", "inn") + (("vdd",) if name == "supply" else ()):
-            if key not in run:
-                raise MeasureError(f"{name} run has no {key}")
-            _check_vector(f"{name} {key}", run[key], freq.size)
+    for name, run in (("differential", differential), ("common-mode", common)):
+        _check_run(f"{name} run", run, ("out", "inp", "inn"), freq.size)
 
-    def modes(run):
-        inp, inn = np.asarray(run["inp"], complex), np.asarray(run["inn"], complex)
-        return inp - inn, 0.5 * (inp + inn)
-
-    vd1, vc1 = modes(differential)
-    vd2, vc2 = modes(common)
-    vd3, vc3 = modes(supply)
+    vd1, vc1 = _modes(differential)
+    vd2, vc2 = _modes(common)
     determinant = vd1 * vc2 - vd2 * vc1
     if np.any(np.abs(determinant) <= 1e-6 * (np.abs(vd1 * vc2) + np.abs(vd2 * vc1))):
         raise MeasureError("the differential and common-mode runs drive the same mode, no solution")
@@ -218,37 +288,264 @@ def rejection_ratios(freq, differential, common, supply):
     out2 = np.asarray(common["out"], complex)
     gain_dm = (out1 * vc2 - out2 * vc1) / determinant
     gain_cm = (vd1 * out2 - vd2 * out1) / determinant
-    vdd = np.asarray(supply["vdd"], complex)
-    if np.any(vdd == 0):
-        raise MeasureError("the supply run has no AC on VDD")
-    gain_ps = (np.asarray(supply["out"], complex) - gain_dm * vd3 - gain_cm * vc3) / vdd
-    for name, gain in (("common-mode", gain_cm), ("supply", gain_ps)):
-        if np.any(gain == 0):
-            raise MeasureError(f"the {name} gain is zero, the ratio is unbounded")
-    return np.abs(gain_dm / gain_cm), np.abs(gain_dm / gain_ps)
+    if np.any(gain_cm == 0):
+        raise MeasureError("the common-mode gain is zero, the ratio is unbounded")
+    return gain_dm, gain_cm
 
 
-def rejection(rundir):
+def supply_gain(freq, name, run, source, gain_dm, gain_cm):
+    """Gain from the named supply pin to OUT, less what its pins carried."""
+    freq = np.asarray(freq, dtype=float)
+    _check_run(f"{name} run", run, ("out", "inp", "inn", source), freq.size)
+    ripple = np.asarray(run[source], complex)
+    if np.any(ripple == 0):
+        raise MeasureError(f"the {name} run has no AC on {source.upper()}")
+    vd, vc = _modes(run)
+    gain = (np.asarray(run["out"], complex) - gain_dm * vd - gain_cm * vc) / ripple
+    if np.any(gain == 0):
+        raise MeasureError(f"the {name} gain is zero, the ratio is unbounded")
+    return gain
+
+
+def rejection_spectra(rundir):
+    """Frequency, and the open-loop gain, CMRR and both PSRRs as magnitudes."""
     rundir = _folder(rundir)
     names = ["frequency", "v(out)", "v(inp)", "v(inn)"]
+    sources = {"dm": [], "cm": [], "ps": ["v(vdd)"], "ns": ["v(vss)"]}
     runs = {}
-    for mode in ("dm", "cm", "ps"):
+    for mode, extra in sources.items():
         path = rundir / f"rej_{mode}.raw"
-        raw = read_raw(path, names + (["v(vdd)"] if mode == "ps" else []), "ac")
+        raw = read_raw(path, names + extra, "ac")
         runs[mode] = {re.sub(r"^v\((.*)\)$", r"\1", key): value for key, value in raw.items()}
     freq = runs["dm"]["frequency"].real
-    for mode in ("cm", "ps"):
+    for mode in ("cm", "ps", "ns"):
         if runs[mode]["frequency"].size != freq.size or np.any(runs[mode]["frequency"].real != freq):
             raise MeasureError(f"{rundir}: rej_{mode}.raw has another frequency grid than rej_dm.raw")
 
     with _about(rundir):
-        cmrr, psrr = rejection_ratios(freq, runs["dm"], runs["cm"], runs["ps"])
+        _check_axis(freq)
+        gain_dm, gain_cm = mode_gains(freq, runs["dm"], runs["cm"])
+        gain_ps = supply_gain(freq, "VDD", runs["ps"], "vdd", gain_dm, gain_cm)
+        gain_ns = supply_gain(freq, "VSS", runs["ns"], "vss", gain_dm, gain_cm)
+    return freq, {
+        "gain":     np.abs(gain_dm),
+        "cmrr":     np.abs(gain_dm / gain_cm),
+        "psrr_vdd": np.abs(gain_dm / gain_ps),
+        "psrr_vss": np.abs(gain_dm / gain_ns),
+    }
+
+
+def rejection(rundir):
+    freq, spectra = rejection_spectra(rundir)
+    points = [("dc", DC_HZ), ("1khz", 1e3), ("10khz", 10e3), ("100khz", HIGH_HZ)]
+    with _about(rundir):
         return [
-            ("cmrr_dc_db",     _decibels_at(freq, cmrr, DC_HZ)),
-            ("cmrr_100khz_db", _decibels_at(freq, cmrr, HIGH_HZ)),
-            ("psrr_dc_db",     _decibels_at(freq, psrr, DC_HZ)),
-            ("psrr_100khz_db", _decibels_at(freq, psrr, HIGH_HZ)),
+            ("cmrr_dc_db",     _decibels_at(freq, spectra["cmrr"], DC_HZ)),
+            ("cmrr_100khz_db", _decibels_at(freq, spectra["cmrr"], HIGH_HZ)),
+            *[(f"psrr_{name}_db", _decibels_at(freq, spectra["psrr_vdd"], hertz)) for name, hertz in points],
+            *[(f"psrr_vss_{name}_db", _decibels_at(freq, spectra["psrr_vss"], hertz))
+              for name, hertz in points],
         ]
+
+
+def _modes(run):
+    inp, inn = np.asarray(run["inp"], complex), np.asarray(run["inn"], complex)
+    return inp - inn, 0.5 * (inp + inn)
+
+
+def _check_run(name, run, keys, size):
+    for key in keys:
+        if key not in run:
+            raise MeasureError(f"{name} has no {key}")
+        _check_vector(f"{name} {key}", run[key], size)
+
+
+# ---------------------------------------------------------------- capacitive load
+
+def held_loop(path, raw, held, target):
+    """Loop figures of one open-loop sweep, once its servo is seen to have
+    held OUT at the target level."""
+    held, target = _constant(raw[held], held), _constant(raw[target], target)
+    if abs(held - target) > HOLD_LIMIT:
+        raise MeasureError(
+            f"{path}: the servo held OUT at {held:.4g} V, {(held - target) * 1e3:+.4g} mV off "
+            f"{target:.4g} V")
+    differential = raw["v(inp)"] - raw["v(inn)"]
+    if np.any(differential == 0):
+        raise MeasureError(f"{path}: v(inp) - v(inn) is zero, no AC drive")
+    with _about(path):
+        return loop_figures(raw["frequency"].real, raw["v(out)"] / differential)
+
+
+def load_margin(rundir):
+    rundir = _folder(rundir)
+    path = rundir / "load_ac.raw"
+    raw = read_raw(path, ["frequency", "v(out)", "v(inp)", "v(inn)", "out_dc", "target_dc", "cload_f"], "ac")
+    loop = held_loop(path, raw, "out_dc", "target_dc")
+    with _about(path):
+        load = _constant(raw["cload_f"], "cload_f")
+    return [
+        ("cload_pf", load * 1e12),
+        ("pm_deg",   loop.pm_deg),
+        ("ugb_mhz",  loop.ugb_hz / 1e6),
+        ("aol_db",   loop.dc_gain_db),
+    ]
+
+
+def load_limit(loads, margins, degrees):
+    """Largest load with at least the given phase margin, the margin taken
+    as linear in log load between the loads on either side."""
+    loads = np.asarray(loads, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    if loads.shape != margins.shape or loads.ndim != 1 or loads.size < 2:
+        raise MeasureError(f"{loads.size} loads and {margins.size} margins, need two or more of each")
+    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(margins))):
+        raise MeasureError("NaN among the loads or the margins")
+    if np.any(loads <= 0) or np.unique(loads).size != loads.size:
+        raise MeasureError("the loads are not positive and distinct")
+    order = np.argsort(loads)
+    loads, margins = loads[order], margins[order]
+
+    below = np.nonzero(margins < degrees)[0]
+    if below.size == 0:
+        raise MeasureError(
+            f"the phase margin stays above {degrees:g} deg up to {loads[-1] * 1e12:.4g} pF, no crossing")
+    k = int(below[0])
+    if k == 0:
+        raise MeasureError(
+            f"the phase margin is already {margins[0]:.4g} deg, under {degrees:g} deg, "
+            f"at the least load, {loads[0] * 1e12:.4g} pF")
+    fraction = (margins[k - 1] - degrees) / (margins[k - 1] - margins[k])
+    return float(np.exp(np.log(loads[k - 1]) + fraction * (np.log(loads[k]) - np.log(loads[k - 1]))))
+
+
+def load_runs(root, corner_table):
+    """{corner: [(load, margin figures, step figures)]} in rising load, from
+    the load_margin and load_step runs of one signoff sim folder."""
+    margins = _runs(root, "load_margin", corner_table, load_margin)
+    steps = _runs(root, "load_step", corner_table, load_step)
+    if set(margins) != set(steps):
+        unpaired = sorted(set(margins) ^ set(steps))
+        raise MeasureError(f"{root}: run {unpaired[0]} has a margin or a step run, not both")
+
+    curves = {corner: [] for corner in corner_table}
+    for name in sorted(margins):
+        corner, margin_figures = margins[name]
+        step_figures = steps[name][1]
+        if not math.isclose(margin_figures["cload_pf"], step_figures["cload_pf"], rel_tol=1e-9):
+            raise MeasureError(
+                f"{root}: run {name} loads the margin run with {margin_figures['cload_pf']:.4g} pF "
+                f"and the step run with {step_figures['cload_pf']:.4g} pF")
+        curves[corner].append((margin_figures["cload_pf"] * 1e-12, margin_figures, step_figures))
+    curves = {corner: points for corner, points in curves.items() if points}
+    for corner, points in curves.items():
+        points.sort(key=lambda point: point[0])
+        loads = [point[0] for point in points]
+        if len(set(loads)) != len(loads):
+            raise MeasureError(f"{root}: two runs at {corner} have the same load")
+    return curves
+
+
+def load_table(root, corner_table, limits=LOAD_LIMITS):
+    """Markdown lines of the margin and overshoot at each load, and the
+    largest load for each margin limit."""
+    curves = load_runs(root, corner_table)
+    lines = [
+        "# SIBRAIL against load capacitance",
+        "",
+        "Open-loop phase margin with the servo holding OUT at VDD/2 at a common mode of VDD/2, and the "
+        "unity-gain buffer's overshoot on a 50 mV step about VDD/2, with 50 kOhm to VDD/2 in parallel "
+        "with the load.",
+        "",
+        "| Corner | VDD (V) | Load (pF) | Phase margin (deg) | UGB (MHz) | Overshoot rising (%) | "
+        "Overshoot falling (%) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, points in curves.items():
+        vdd = corner_table[corner][0]
+        for load, margin_figures, step_figures in points:
+            lines.append(
+                f"| {corner} | {vdd:g} | {load * 1e12:.4g} | {margin_figures['pm_deg']:.1f} | "
+                f"{margin_figures['ugb_mhz']:.3g} | {step_figures['overshoot_rise_pct']:.1f} | "
+                f"{step_figures['overshoot_fall_pct']:.1f} |")
+
+    header = " | ".join(f"Largest load for {degrees:g} deg (pF)" for degrees in limits)
+    lines += ["", f"| Corner | {header} |", "|---|" + "---|" * len(limits)]
+    least = {degrees: [] for degrees in limits}
+    for corner, points in curves.items():
+        loads = [point[0] for point in points]
+        margins = [point[1]["pm_deg"] for point in points]
+        cells = []
+        for degrees in limits:
+            with _about(f"{root}, {corner}"):
+                limit = load_limit(loads, margins, degrees)
+            least[degrees].append(limit)
+            cells.append(f"{limit * 1e12:.3g}")
+        lines.append(f"| {corner} | {' | '.join(cells)} |")
+    cells = [f"{worst(values, 'min') * 1e12:.3g}" for values in least.values()]
+    lines.append(f"| every corner | {' | '.join(cells)} |")
+    return lines
+
+
+# ---------------------------------------------------------------- buffer use
+
+def buffer_margin(rundir):
+    rundir = _folder(rundir)
+    levels = []
+    for path in _numbered(rundir, BUFFER_FILE, "buffer_margin"):
+        raw = read_raw(path, ["frequency", "v(out)", "v(inp)", "v(inn)", "out_dc", "vcm", "ibias_a"], "ac")
+        loop = held_loop(path, raw, "out_dc", "vcm")
+        with _about(path):
+            levels.append((_constant(raw["vcm"], "vcm"), _constant(raw["ibias_a"], "ibias_a"), loop))
+    if len(levels) != len(LEVELS):
+        raise MeasureError(f"{rundir}: {len(levels)} buffer_margin_N.raw files, expected {len(LEVELS)}")
+    levels.sort(key=lambda level: level[0])
+    currents = [current for _, current, _ in levels]
+    if not np.allclose(currents, currents[0], rtol=1e-9):
+        raise MeasureError(f"{rundir}: the sweeps ran at different bias currents")
+
+    figures = [("ibias_ua", currents[0] * 1e6)]
+    for name, (level, _, loop) in zip(LEVELS, levels):
+        figures += [(f"out_{name}_v", level), (f"pm_{name}_deg", loop.pm_deg),
+                    (f"ugb_{name}_mhz", loop.ugb_hz / 1e6)]
+    figures.append(("pm_min_deg", worst([loop.pm_deg for _, _, loop in levels], "min")))
+    return figures
+
+
+def buffer_table(root, corner_table):
+    """Markdown lines of the buffer-use phase margin at each run."""
+    runs = _runs(root, "buffer_margin", corner_table, buffer_margin)
+    lines = [
+        "# SIBRAIL phase margin in buffer use",
+        "",
+        "Open-loop phase margin with the servo holding OUT at the input common mode, as a unity-gain "
+        "buffer does, with 50 kOhm to VDD/2 in parallel with 10 pF.",
+        "",
+        "| Corner | VDD (V) | IBIAS (uA) | OUT 0.5 V (deg) | OUT VDD/2 (deg) | OUT VDD - 0.5 V (deg) |",
+        "|---|---|---|---|---|---|",
+    ]
+    rows = sorted(runs.values(), key=lambda run: (run[0], -run[1]["ibias_ua"]))
+    for corner, figures in rows:
+        lines.append(
+            f"| {corner} | {corner_table[corner][0]:g} | {figures['ibias_ua']:.3g} | "
+            f"{figures['pm_low_deg']:.1f} | {figures['pm_mid_deg']:.1f} | {figures['pm_high_deg']:.1f} |")
+    return lines
+
+
+def _runs(root, bench, corner_table, measure):
+    """{run name: (corner, figures)} of every run folder of a bench."""
+    bench_dir = _folder(Path(root) / "spec" / bench)
+    names = "|".join(sorted(map(re.escape, corner_table), key=len, reverse=True))
+    run_name = re.compile(rf"(?P<corner>{names})(?:_.+)?")
+    runs = {}
+    for run in sorted(path for path in bench_dir.iterdir() if path.is_dir()):
+        match = run_name.fullmatch(run.name)
+        if not match:
+            raise MeasureError(f"{run}: no corner of the configuration names this run")
+        runs[run.name] = (match["corner"], dict(measure(run)))
+    if not runs:
+        raise MeasureError(f"{bench_dir}: no run folders")
+    return runs
 
 
 # ---------------------------------------------------------------- noise
@@ -486,6 +783,8 @@ ROWS = [
     Row("CMRR at 100 kHz", "dB", "extracted", "rejection", "cmrr_100khz_db", "min"),
     Row("PSRR (VDD) at 1 Hz", "dB", "extracted", "rejection", "psrr_dc_db", "min"),
     Row("PSRR (VDD) at 100 kHz", "dB", "extracted", "rejection", "psrr_100khz_db", "min"),
+    Row("PSRR (VSS) at 1 Hz", "dB", "extracted", "rejection", "psrr_vss_dc_db", "min"),
+    Row("PSRR (VSS) at 100 kHz", "dB", "extracted", "rejection", "psrr_vss_100khz_db", "min"),
     Row("Input noise density at 1 kHz", "nV/rtHz", "noise", "noise", "en_schematic_1khz_nv", "max"),
     Row("Input noise density at 10 kHz", "nV/rtHz", "noise", "noise", "en_schematic_10khz_nv", "max"),
     Row("Output noise PSD lost to negative generators", "ppm", "noise", "noise", "negative_psd_ppm", "max"),
@@ -697,6 +996,15 @@ def _check_vector(name, vector, size):
         raise MeasureError(f"{name} holds NaN or infinite values")
 
 
+def _constant(vector, name):
+    vector = np.real(np.asarray(vector))
+    if vector.size == 0 or not np.all(np.isfinite(vector)):
+        raise MeasureError(f"{name} is empty or not finite")
+    if np.ptp(vector) > 1e-12 * max(abs(vector[0]), 1e-30):
+        raise MeasureError(f"{name} is not constant over the run")
+    return float(vector[0])
+
+
 def _check_axis(freq):
     if freq.size < 2 or not np.all(np.isfinite(freq)):
         raise MeasureError("frequency has fewer than two finite points")
@@ -751,13 +1059,15 @@ def _first_crossing(t, y, start, end, level, direction):
 
 # ---------------------------------------------------------------- command line
 
-OWN_BENCHES = {"margin": margin, "swing": swing, "slew": slew, "rejection": rejection, "enable": enable}
+OWN_BENCHES = {"margin": margin, "swing": swing, "slew": slew, "rejection": rejection, "enable": enable,
+               "load_margin": load_margin, "load_step": load_step, "buffer_margin": buffer_margin}
+SUMMARIES   = {"table": None, "loads": load_table, "buffers": buffer_table}
 
 
 def _parser():
     parser = CommandParser(prog="measure.datasheet", description="Print the datasheet figures of a run.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
-    for command in ("margin", "swing", "slew", "rejection", "enable"):
+    for command in OWN_BENCHES:
         commands.add_parser(command).add_argument("rundir")
 
     noise_parser = commands.add_parser("noise")
@@ -770,11 +1080,13 @@ def _parser():
     fpbw_parser.add_argument("slew_dir")
     fpbw_parser.add_argument("swing_dir")
 
-    table_parser = commands.add_parser("table")
-    table_parser.add_argument("root")
-    table_parser.add_argument("--config", default="benches/datasheet.toml")
-    table_parser.add_argument("--samples", metavar="BENCHDIR")
-    table_parser.add_argument("--out", required=True)
+    for command in SUMMARIES:
+        table_parser = commands.add_parser(command)
+        table_parser.add_argument("root")
+        table_parser.add_argument("--config", default="benches/datasheet.toml")
+        table_parser.add_argument("--out", required=True)
+        if command == "table":
+            table_parser.add_argument("--samples", metavar="BENCHDIR")
     return parser
 
 
@@ -789,7 +1101,10 @@ def _figures(args):
 
 
 def _write_table(args):
-    lines, gaps = table(args.root, corners(args.config), args.samples)
+    if args.command == "table":
+        lines, gaps = table(args.root, corners(args.config), args.samples)
+    else:
+        lines, gaps = SUMMARIES[args.command](args.root, corners(args.config)), []
     out = Path(args.out)
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -806,7 +1121,7 @@ def main(argv=None):
     args = _parser().parse_args(argv)
     try:
         with np.errstate(all="ignore"):
-            if args.command == "table":
+            if args.command in SUMMARIES:
                 _write_table(args)
                 return 0
             lines = [format_figure(name, value) for name, value in _figures(args)]

@@ -9,18 +9,20 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, figures, run_deck
+from conftest import ROOT, figures, run_deck, two_pole
 from measure import MeasureError
 from measure import curves, datasheet
 from measure.datasheet import (
     enable_thresholds,
     full_power_bandwidth,
     gain_margin,
+    load_limit,
     noise_figures,
     pick_worst,
     poly_noise_ratio,
     rejection_ratios,
     slew_rates,
+    step_overshoots,
 )
 
 BOLTZMANN = 1.380649e-23
@@ -53,7 +55,8 @@ def decks(tmp_path_factory):
     """One folder per test deck, run once."""
     root = tmp_path_factory.mktemp("datasheet")
     return {name: run_deck(f"datasheet_{name}", root / name)
-            for name in ("margin", "rejection", "slew", "enable", "swing", "noise")}
+            for name in ("margin", "rejection", "slew", "enable", "swing", "noise",
+                         "load_margin", "load_step", "buffer_margin")}
 
 
 # ---------------------------------------------------------------- gain margin
@@ -263,18 +266,241 @@ def test_rejection_same_mode_twice():
 
 
 def test_rejection_cli(decks):
-    # CMRR 80 dB and PSRR 60 dB at DC, both 10 log10(101) dB lower at 100 kHz
+    # CMRR 80 dB, PSRR 60 dB from VDD and 40 dB from VSS at DC, each falling
+    # with the 10 kHz pole of the differential gain
     values = run("rejection", decks["rejection"])
-    pole = 10 * np.log10(1 + (1e5 / 1e4) ** 2)
-    assert values == pytest.approx({
-        "cmrr_dc_db": 80.0, "cmrr_100khz_db": 80.0 - pole,
-        "psrr_dc_db": 60.0, "psrr_100khz_db": 60.0 - pole}, abs=0.01)
+    pole = {name: 10 * np.log10(1 + (hertz / 1e4) ** 2)
+            for name, hertz in (("dc", 1.0), ("1khz", 1e3), ("10khz", 1e4), ("100khz", 1e5))}
+    expected = {"cmrr_dc_db": 80.0, "cmrr_100khz_db": 80.0 - pole["100khz"]}
+    for name, loss in pole.items():
+        expected[f"psrr_{name}_db"] = 60.0 - loss
+        expected[f"psrr_vss_{name}_db"] = 40.0 - loss
+    assert values == pytest.approx(expected, abs=0.01)
 
 
 def test_rejection_cli_missing_run(decks, tmp_path):
     folder = run_deck("datasheet_rejection", tmp_path)
     (folder / "rej_cm.raw").unlink()
     fails("rejection", folder, message="rej_cm.raw: raw file not found")
+
+
+def test_rejection_cli_missing_negative_supply(tmp_path):
+    folder = run_deck("datasheet_rejection", tmp_path)
+    (folder / "rej_ns.raw").unlink()
+    fails("rejection", folder, message="rej_ns.raw: raw file not found")
+
+
+def test_rejection_cli_no_ripple_on_vss(tmp_path):
+    folder = run_deck("datasheet_rejection", tmp_path, replace=[("alter @vss[acmag] = 1", "")])
+    fails("rejection", folder, message="no AC on VSS")
+
+
+# ---------------------------------------------------------------- capacitive load
+
+def second_order_step(t, start, level, step, damping, natural=2 * np.pi * 1e6):
+    """Unit step response of a second-order system, from `start` on."""
+    after = np.clip(t - start, 0, None)
+    damped = natural * np.sqrt(1 - damping ** 2)
+    decay = np.exp(-damping * natural * after) / np.sqrt(1 - damping ** 2)
+    return level + step * (1 - decay * np.sin(damped * after + np.arccos(damping)))
+
+
+def stepped(dampings, edge=6e-6, step=0.05):
+    """Input steps up and down in turn, each answered with its own damping."""
+    t = np.arange(0, edge * (len(dampings) + 1), 0.5e-9)
+    inp = np.full(t.size, 1.625)
+    out = np.full(t.size, 1.625)
+    for number, damping in enumerate(dampings):
+        start = edge * (number + 1)
+        sign = 1 if number % 2 == 0 else -1
+        inp[t >= start] = 1.625 + (step if sign > 0 else 0)
+        later = t >= start
+        out[later] = second_order_step(t[later], start, out[later][0], sign * step, damping)
+    return t, out, inp
+
+
+def overshoot_of(damping):
+    return np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+
+
+def test_overshoot_known_damping():
+    # 16.3 % rising at 0.5 and 4.6 % falling at 0.7
+    rising, falling = step_overshoots(*stepped([0.5, 0.7]))
+    assert rising == pytest.approx(overshoot_of(0.5), abs=2e-4)
+    assert falling == pytest.approx(overshoot_of(0.7), abs=2e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_overshoot_worst_edge_in_both_orders(first, second):
+    rising, falling = step_overshoots(*stepped([first, 0.5, second, 0.8]))
+    assert rising == pytest.approx(overshoot_of(0.3), abs=2e-4)
+    assert falling == pytest.approx(overshoot_of(0.5), abs=2e-4)
+
+
+def test_overshoot_inverted_output():
+    t, out, inp = stepped([0.5, 0.5])
+    with pytest.raises(MeasureError, match="rising input edge"):
+        step_overshoots(t, 3.3 - out, inp)
+
+
+def test_overshoot_unsettled():
+    # so little damping that the ringing outlasts the span after each edge
+    with pytest.raises(MeasureError, match="not settled"):
+        step_overshoots(*stepped([0.01, 0.5]))
+
+
+def test_load_step_cli(decks):
+    values = run("load_step", decks["load_step"])
+    capacitance = 1 / ((2 * np.pi * 1e6) ** 2 * 1e-3)
+    assert values["cload_pf"] == pytest.approx(capacitance * 1e12, rel=1e-6)
+    for name in ("overshoot_rise_pct", "overshoot_fall_pct", "overshoot_pct"):
+        assert values[name] == pytest.approx(overshoot_of(0.5) * 100, abs=0.05)
+
+
+def test_load_step_cli_other_damping(tmp_path):
+    folder = run_deck("datasheet_load_step", tmp_path, replace=[(".param damping=0.5", ".param damping=0.7")])
+    assert run("load_step", folder)["overshoot_pct"] == pytest.approx(overshoot_of(0.7) * 100, abs=0.05)
+
+
+def test_load_step_cli_garbled(tmp_path):
+    folder = run_deck("datasheet_load_step", tmp_path)
+    data = (folder / "load_step.raw").read_bytes()
+    (folder / "load_step.raw").write_bytes(data[:-64])
+    fails("load_step", folder, message="data bytes")
+
+
+def test_load_margin_cli(decks):
+    # second pole at 1 / (2 pi 10k 10p), 1.59 MHz
+    ugb, margin = two_pole(1000, 1e3, 1 / (2 * np.pi * 1e4 * 10e-12))
+    values = run("load_margin", decks["load_margin"])
+    assert values["cload_pf"] == pytest.approx(10.0)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert values["ugb_mhz"] == pytest.approx(ugb / 1e6, rel=2e-3)
+    assert values["aol_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_load_margin_cli_servo_off(tmp_path):
+    folder = run_deck("datasheet_load_margin", tmp_path, replace=[
+        ("let out_dc = 0*frequency + 1.65", "let out_dc = 0*frequency + 1.7")])
+    fails("load_margin", folder, message="the servo held OUT at 1.7 V")
+
+
+def test_load_margin_cli_missing(tmp_path):
+    fails("load_margin", tmp_path, message="load_ac.raw: raw file not found")
+
+
+def test_load_limit_known():
+    # margin linear in log load: 60 deg at 10 pF, 40 deg at 100 pF
+    loads, margins = [10e-12, 100e-12], [60.0, 40.0]
+    assert load_limit(loads, margins, 50) == pytest.approx(np.sqrt(10 * 100) * 1e-12, rel=1e-9)
+    assert load_limit(loads, margins, 45) == pytest.approx(10 ** 1.75 * 1e-12, rel=1e-9)
+
+
+def test_load_limit_any_order():
+    loads = np.array([10, 22, 47, 100]) * 1e-12
+    margins = np.array([76.0, 61.0, 45.1, 32.0])
+    forward = load_limit(loads, margins, 55)
+    assert load_limit(loads[::-1], margins[::-1], 55) == forward
+    assert load_limit(loads[[2, 0, 3, 1]], margins[[2, 0, 3, 1]], 55) == forward
+    assert 22e-12 < forward < 47e-12
+
+
+def test_load_limit_first_fall_below():
+    # a margin that dips under the limit and recovers gives the dip
+    loads = np.array([10, 22, 47, 100]) * 1e-12
+    limit = load_limit(loads, [70.0, 40.0, 60.0, 30.0], 55)
+    assert 10e-12 < limit < 22e-12
+
+
+@pytest.mark.parametrize("margins, message", [
+    ([70.0, 60.0], "no crossing"),
+    ([40.0, 30.0], "already"),
+    ([70.0, float("nan")], "NaN"),
+])
+def test_load_limit_refused(margins, message):
+    with pytest.raises(MeasureError, match=message):
+        load_limit([10e-12, 100e-12], margins, 50)
+
+
+LOADS = ("10p", "22p", "47p", "100p")
+
+
+def load_folder(root, corners):
+    """A signoff sim folder of load runs, the second pole's resistor per corner."""
+    for corner, resistance in corners.items():
+        for load in LOADS:
+            folder = f"{corner}_cload_{load}"
+            run_deck("datasheet_load_margin", root / "spec" / "load_margin" / folder, replace=[
+                (".param cload=10p", f".param cload={load}"),
+                ("r2    out 0 10k", f"r2    out 0 {resistance}"),
+                ("g2    0 out x1 0    0.1m", f"g2    0 out x1 0    {1 / resistance}")])
+            run_deck("datasheet_load_step", root / "spec" / "load_step" / folder,
+                     replace=[("cload out   0    {capacitance}", f"cload out   0    {load}")])
+    return root
+
+
+def limit_of(resistance, degrees):
+    loads = np.array([10, 22, 47, 100]) * 1e-12
+    margins = [two_pole(1000, 1e3, 1 / (2 * np.pi * resistance * load))[1] for load in loads]
+    return load_limit(loads, margins, degrees)
+
+
+@pytest.mark.parametrize("resistances", [(10e3, 5e3), (5e3, 10e3)])
+def test_load_table_least_limit_in_both_orders(tmp_path, resistances):
+    root = load_folder(tmp_path, dict(zip(("tt", "ff_hot"), resistances)))
+    lines = datasheet.load_table(root, {"tt": (3.3, 27.0), "ff_hot": (5.5, 125.0)})
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in lines if line.count("|") == 4}
+    assert rows["every corner"] == (f"| every corner | {limit_of(10e3, 45) * 1e12:.3g} | "
+                                    f"{limit_of(10e3, 55) * 1e12:.3g} |")
+    for corner, resistance in zip(("tt", "ff_hot"), resistances):
+        assert rows[corner] == (f"| {corner} | {limit_of(resistance, 45) * 1e12:.3g} | "
+                                f"{limit_of(resistance, 55) * 1e12:.3g} |")
+
+
+def test_loads_cli_unpaired_run(tmp_path):
+    root = load_folder(tmp_path, {"tt": 10e3})
+    for path in (root / "spec" / "load_step" / "tt_cload_47p").iterdir():
+        path.unlink()
+    (root / "spec" / "load_step" / "tt_cload_47p").rmdir()
+    result = cli("loads", root, "--out", tmp_path / "load.md")
+    assert result.returncode == 1
+    assert "tt_cload_47p has a margin or a step run, not both" in result.stderr
+
+
+# ---------------------------------------------------------------- buffer use
+
+def test_buffer_margin_cli(decks):
+    values = run("buffer_margin", decks["buffer_margin"])
+    expected = {"low": (0.5, 2e6), "mid": (1.65, 4e6), "high": (2.8, 1e6)}
+    assert values["ibias_ua"] == pytest.approx(1.6)
+    for name, (level, pole) in expected.items():
+        ugb, margin = two_pole(1000, 1e3, pole)
+        assert values[f"out_{name}_v"] == pytest.approx(level)
+        assert values[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.1)
+        assert values[f"ugb_{name}_mhz"] == pytest.approx(ugb / 1e6, rel=2e-3)
+    assert values["pm_min_deg"] == values["pm_high_deg"]
+
+
+def test_buffer_margin_cli_missing_level(tmp_path):
+    folder = run_deck("datasheet_buffer_margin", tmp_path)
+    (folder / "buffer_margin_1.raw").unlink()
+    fails("buffer_margin", folder, message="buffer_margin_1.raw is missing")
+
+
+def test_buffer_margin_cli_servo_off(tmp_path):
+    folder = run_deck("datasheet_buffer_margin", tmp_path, replace=[
+        ("let out_dc = 0*frequency + $held_level", "let out_dc = 0*frequency + $held_level + 0.01")])
+    fails("buffer_margin", folder, message="mV off")
+
+
+def test_buffers_table(tmp_path):
+    for current in ("2u", "1.6u"):
+        run_deck("datasheet_buffer_margin", tmp_path / "spec" / "buffer_margin" / f"ff_hot_ibias_{current}",
+                 replace=[("iib     0   nb dc 1.6u", f"iib     0   nb dc {current}")])
+    lines = datasheet.buffer_table(tmp_path, {"ff_hot": (5.5, 125.0)})
+    margins = [two_pole(1000, 1e3, pole)[1] for pole in (2e6, 4e6, 1e6)]
+    cells = " | ".join(f"{margin:.1f}" for margin in margins)
+    assert lines[-2:] == [f"| ff_hot | 5.5 | 2 | {cells} |", f"| ff_hot | 5.5 | 1.6 | {cells} |"]
 
 
 # ---------------------------------------------------------------- noise
@@ -490,6 +716,8 @@ def test_curves(decks, samples, tmp_path):
         (curves.step, [decks["slew"]]),
         (curves.wakeup, [good_wakeup]),
         (curves.offset_histogram, [samples, samples / "tt_sample_1"]),
+        (curves.rejection, [decks["rejection"], 1.0, 1e5]),
+        (curves.load, [load_folder(tmp_path / "load", {"tt": 10e3, "ff_hot": 5e3})]),
     ]
     for draw, inputs in drawn:
         output = tmp_path / f"{draw.__name__}.png"
@@ -497,6 +725,11 @@ def test_curves(decks, samples, tmp_path):
         width, height, size = png_size(output)
         assert (width, height) == (600, 400)
         assert size < 100_000
+
+
+def test_rejection_curve_short_sweep(decks, tmp_path):
+    with pytest.raises(MeasureError, match="does not cover"):
+        curves.rejection(tmp_path / "rejection.png", "tt", decks["rejection"])
 
 
 def test_curves_missing_input(tmp_path):

@@ -1,6 +1,6 @@
 rejection  common-mode and supply rejection, open loop
 * ============================================================================
-* rejection.sp  CMRR and PSRR at VDD/2 common mode
+* rejection.sp  CMRR and PSRR of both supplies at VDD/2 common mode
 * ============================================================================
 .include ../fixture.spice
 
@@ -11,7 +11,7 @@ ren  ens en 1k
 * ---------------------------------------------------------------- servo
 * The servo of the ac bench, 1e9 s time constant, with the common mode at
 * VDD/2. Each sweep drives one source: the differential pair, the common
-* mode or VDD.
+* mode, VDD or VSS.
 vcm  cm    0 dc {vdd/2} ac 0
 eerr err   0 mid out 1000
 rlp  err   servo 1g
@@ -28,11 +28,11 @@ set num_threads=1
 
 * differential, solved again with another servo gain where Newton missed
 * the operating point, as in the ac bench
-ac dec 10 0.1 1meg
+ac dec 20 0.1 10meg
 foreach gain 300 3000
   if abs(v(out)[0] / (v(inp)[0] - v(inn)[0])) < 10
     alter eerr gain = $gain
-    ac dec 10 0.1 1meg
+    ac dec 20 0.1 10meg
   end
 end
 write rej_dm.raw frequency v(out) v(inp) v(inn)
@@ -41,13 +41,19 @@ write rej_dm.raw frequency v(out) v(inp) v(inn)
 alter @vacp[acmag] = 0
 alter @vacn[acmag] = 0
 alter @vcm[acmag] = 1
-ac dec 10 0.1 1meg
+ac dec 20 0.1 10meg
 write rej_cm.raw frequency v(out) v(inp) v(inn)
 
-* supply
+* positive supply
 alter @vcm[acmag] = 0
 alter @vdd[acmag] = 1
-ac dec 10 0.1 1meg
+ac dec 20 0.1 10meg
 write rej_ps.raw frequency v(out) v(inp) v(inn) v(vdd)
+
+* negative supply
+alter @vdd[acmag] = 0
+alter @vss[acmag] = 1
+ac dec 20 0.1 10meg
+write rej_ns.raw frequency v(out) v(inp) v(inn) v(vss)
 .endc
 .end
