@@ -445,11 +445,8 @@ near one. A cascoded Miller connection into the fold would remove the path,
 but the specification fixes Miller compensation with a nulling resistor. The
 rejection of VSS stays above 74 dB up to 10 kHz.
 
-3.4 Capacitive load and buffer use
-----------------------------------
-
 The phase margin falls as the load capacitance rises, since the load sets the
-output pole. The table gives the open-loop phase margin and the unity-gain
+output stage's pole. The table gives the open-loop phase margin and the unity-gain
 buffer's overshoot with 10 pF to 100 pF, each in parallel with 50 kOhm to
 VDD/2, at tt and ff_hot. The phase margin is taken with the servo holding OUT
 at VDD/2 and the common mode at VDD/2. The overshoot is that of a 50 mV step
@@ -526,13 +523,12 @@ ff_hot, 5.5 V, where the margin is least, with the rated load and IBIAS at
      - 66.0 deg
      - 62.5 deg
 
-At the ends of the output range the margin is 3 to 5 degrees under that with
-OUT at VDD/2, because the load current and the output level move the output
-stage's operating point.
-On the schematic (``make datasheet-curves SCHEMATIC=1``) the same case gives
-64.5 and 59.8 degrees with OUT at 0.5 V.
+At the ends of the output range the margin is 3.0 to 5.4 degrees under that
+with OUT at VDD/2, because the load current and the output level move the
+output stage's operating point. On the schematic (``make datasheet-curves
+SCHEMATIC=1``) the same case gives 64.5 and 59.8 degrees with OUT at 0.5 V.
 
-3.5 Model against transistors
+3.4 Model against transistors
 -----------------------------
 
 The Verilog-A model takes its parameters from the four blocks simulated at
@@ -724,7 +720,7 @@ slews. A load resistance under 50 kOhm raises VOL, since the sink must carry
 the load current at VOL. A larger capacitive load lowers the phase margin,
 which is 62.7 degrees at worst with 10 pF. A load of more than 20 pF takes
 the margin under 55 degrees at ff_hot, and one of more than 33 pF under
-45 degrees (section 3.4).
+45 degrees (section 3.3).
 
 5.3 Bias current
 ----------------
@@ -941,7 +937,7 @@ noise was run. The load capacitance was swept at tt and ff_hot only, and the
 buffer-use margin was taken at ff_hot only. The offset over 300 samples
 was run at tt and ss_cold only, the ss_cold run on an earlier drawing. The
 model was compared with the transistors on bandwidth across common mode at
-the five corners and on the other figures of section 3.5 at tt alone. The
+the five corners and on the other figures of section 3.4 at tt alone. The
 extraction is of capacitance only, so wire resistance is not simulated.
 
 6.3 Open items
