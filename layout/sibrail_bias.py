@@ -71,7 +71,7 @@ VBP_ROW = [
     ("dummy",   18.75,  9,    "VDD",   "VDD",   "VDD"),
 ]
 LOGIC_P_ROW = [
-    ("xpcd",    2,      3.8,  "VBPC",  "VBPC",  "VDD"),
+    ("xpcd",    2,      3.9,  "VBPC",  "VBPC",  "VDD"),
     ("xsbpc",   2,      0.5,  "VBPC",  "ENA",   "VDD"),
     ("xsbp",    2,      0.5,  "VBP",   "ENA",   "VDD"),
     ("xiena_p", 2,      0.5,  "ENA",   "ENB",   "VDD"),

@@ -58,8 +58,9 @@ xnd      VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=15    l=6    ad=
 * One PMOS diode at high density: its VSG exceeds the fold cascode's by the
 * drop that the top sources need, and follows IBIAS, process and temperature
 * as their vdsat does (no resistor drop to go wrong when IBIAS is 20 % off).
-* W=2 L=3.8 at 3 uA holds VDD - TOP at 0.48 to 0.55 V at ff_hot, 5.5 V.
-xpcd     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=3.8  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* W=2 L=3.9 at 3 uA leaves each top source 0.10 V over Vdsat at ff_cold,
+* 5.5 V, with IBIAS at 1.6 uA, the least of every corner.
+xpcd     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=3.9  ad=0.58  as=0.58  pd=4.58  ps=4.58
 * 1.5 copies of the IBIAS diode, 3 uA. VBN waits for VBPC through its
 * cascode, so this sink hangs on IBIAS and not on VBN.
 xpcs     VBPC  IBIAS VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
