@@ -245,6 +245,64 @@ error remains: 9.00 and 7.45 uA at ff_cold, 10.46 and 6.17 uA at ff_hot.
 Only a cascode on each feed would hold it, and the input block has no
 cascode bias. The miss at 5.5 V is an item of the pending list.
 
+2.11 OUT dip at wake-up
+-----------------------
+
+At wake-up ENI let go of OUT1, which a clamp had held at VDD, and turned on
+the 185 uA sink in the same instant. OUT1 took about 60 ns to fall to its
+level, the sink discharged the load unopposed in that time and OUT1's fall
+coupled through Cc, so OUT dipped 0.79 to 0.83 V below its final value at
+every corner (wake-up bench on the extraction). The wake-up row sees only
+the final 0.1 % band and did not catch it. The figure below is the largest
+departure of OUT from its final value between EN rising and the end of the
+run (``out_departure_mv``), from the wake-up bench on the schematic at tt
+unless a corner is named.
+
+Attempt 1. A switch in the driver's source, with OUT1 held through a PMOS
+switch at a 1:20 replica of driver and sink: -353 mV.
+
+Attempt 2. The replica at 1:5 with a W=20 hold switch gave +98 mV at tt but
++1375 mV at ss_cold. At 3.0 V the PMOS hold switch is weak, and with the
+driver off the fold and Cc form a positive-feedback loop that drives OUT1 to
+0.14 V.
+
+Attempt 3. The hold switch as a transmission gate: 95 to 154 mV over the
+corners. What remained was the slow coupling while VBN rises and the kick
+at the release from VBN's dip and the driver's channel charge.
+
+Attempt 4. The Cc branch opened while disabled, precharged slowly and
+closed after a delayed hold: -115 to -362 mV. The NMOS side of the slow
+precharge path is cut off by body effect, and too little time was left
+before ENI.
+
+Attempt 5 (kept). Drain steering. Driver and sink stay biased while ENI is
+low, with their drains on a node D that a transmission gate joins to OUT at
+the release; a small transmission gate makes the driver a diode on D, so
+OUT1 already sits at the driver's own gate voltage for the sink current.
+The compensation branch is off OUT1 and its plate follows OUT1 through Rs
+(0.7 MOhm), and the ENI delay capacitor was doubled to four units to give
+Cc about 1 us more to settle. The departure is 44.5, 47.0, 51.1, 66.0 and
+55.8 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, with wake-up times of
+2.66 to 3.70 us.
+
+Two variants of attempt 5 were dropped. A branch switch of four W=20 PMOS
+units held the 3.0 V ratio at 1.179 but injected enough charge to move OUT
+by 322 to 456 mV at ff_cold, and opening the driver diode on ENI itself, or
+in three steps, gave 398 to 456 mV and a dead operating point at ss_cold.
+The small switch (W=8 a side) with Rz at L=36 then left the ratio at
+ss_hot, 3.0 V, at 1.210, over the stretch limit, so Rz was shortened to
+L=31 (1.186).
+
+2.12 Top-source margin at fast and cold with IBIAS low
+------------------------------------------------------
+
+The headroom deck (``make headroom-table``, schematic) left the top sources
+0.098 V over Vdsat at ff_cold, 5.5 V, with IBIAS at 1.6 uA, against 0.10 V.
+The VBPC diode at L=3.9 (was 3.8) raises the top drop by about 10 mV: the
+least margin there is 0.104 V, every other case keeps its budget, and the
+ac bench at ff_hot, ss_hot and ss_cold moved by less than 0.01 in ratio
+and 0.1 deg in phase margin.
+
 3. Benches and measurement
 ==========================
 
@@ -366,6 +424,16 @@ The sweep runs in about two thirds of its former time. The offset bench
 still meets the fallback in one of 150 samples (ss_cold, VDD/2) at its first
 gain, whatever the iteration limit or the order of its gains, and its retry
 then solves the point by Newton, so signoff keeps its note for that bench.
+
+3.10 A wake-up time from integration ringing
+-------------------------------------------
+
+With the drain-steering release (2.11) the wake-up bench gave 16.5 us at
+ff_cold on the schematic. The supply current rang by about 50 uA, edge to
+edge, after the release edges, which is the trapezoidal rule's own ringing
+on the switch charge and not a circuit response, and the settling test
+waited for it. The wake-up deck now integrates with Gear's method; the same
+run gives 3.70 us.
 
 4. Stretch rows
 ===============
