@@ -20,6 +20,10 @@ ren  vdd en  1k
 rin  mid inp 1k
 vfb  out inn 0
 
+* Gear integration: the trapezoidal rule rings on i(vdd) after the
+* release's switch edges, which the supply band would read as late.
+.option method=gear
+
 .control
 set num_threads=1
 op

@@ -91,6 +91,56 @@ to the wrong side and can release the output stage before VBP has settled. It
 is now an NMOS to VSS. The start-up deck showed no failure before the move
 (1.27 and 1.17 us at ss_cold and ff_hot); after it, 1.73 and 2.03 us.
 
+The start-up time cannot show the slip, because an early release makes the
+start faster. With the capacitor on VDD, the present output stage and the
+start-up deck as it stands (VDD, the mid-supply source and IBIAS ramped
+together over 1 us, EN tied to VDD), ENI rises during the ramp and OUT
+leaves its final value by 1.11 to 2.05 V once the supply is up, while the
+start-up time falls to 1.67 to 2.13 us. The start-up bench therefore also
+prints the largest departure of OUT from its final value from the end of the
+ramp (2 us) to the end of the run, which the own row
+``startup_disturbance`` holds, and the slip is the planted fault
+``startup_cap_to_vdd``. The table below is from ``signoff sim
+signoff/sibrail.toml startup --schematic`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start-up (us)
+     - departure (mV)
+     - start-up, capacitor on VDD (us)
+     - departure, capacitor on VDD (mV)
+   * - tt
+     - 2.74
+     - 71.6
+     - 1.90
+     - 1435
+   * - ss_cold
+     - 2.62
+     - 59.7
+     - 2.13
+     - 1468
+   * - ss_hot
+     - 2.72
+     - 82.4
+     - 1.83
+     - 1106
+   * - ff_cold
+     - 3.45
+     - 125
+     - 1.91
+     - 1764
+   * - ff_hot
+     - 3.68
+     - 143
+     - 1.67
+     - 2055
+
+Most of the present circuit's departure comes in the first 0.5 us after the
+ramp, while the disabled output's junctions still couple the supply ramp
+into OUT against the 50 kOhm load.
+
 2.8 OUT1 cascode in triode at fast and hot
 ------------------------------------------
 
@@ -433,7 +483,9 @@ ff_cold on the schematic. The supply current rang by about 50 uA, edge to
 edge, after the release edges, which is the trapezoidal rule's own ringing
 on the switch charge and not a circuit response, and the settling test
 waited for it. The wake-up deck now integrates with Gear's method; the same
-run gives 3.70 us.
+run gives 3.70 us. The start-up and enable-pulse decks integrate the same way,
+which brought the start-up time at ff_cold from 7.19 to 3.45 us on the
+schematic.
 
 4. Stretch rows
 ===============

@@ -24,6 +24,8 @@ def _parser():
     wakeup.add_argument("--figure", default="t_wake_us", metavar="NAME")
     wakeup.add_argument("--disturbance", default=None, metavar="NAME",
                         help="also print the largest |OUT - final| after EN rises, in mV")
+    wakeup.add_argument("--departure-from", type=float, default=None, metavar="T",
+                        help="take that departure from time T instead of the EN edge")
 
     supply = commands.add_parser("supply")
     supply.add_argument("rundir")
@@ -40,7 +42,10 @@ def _figures(args):
     if args.bench == "supply":
         return benches.supply(args.rundir, args.on, args.off)
     if args.bench == "wakeup":
-        return benches.wakeup(args.rundir, args.after, args.figure, args.disturbance)
+        if args.departure_from is not None and not args.disturbance:
+            raise MeasureError("--departure-from needs --disturbance")
+        return benches.wakeup(args.rundir, args.after, args.figure, args.disturbance,
+                              args.departure_from)
     if args.bench == "buffer":
         return benches.buffer(args.rundir, args.start)
     return getattr(benches, args.bench)(args.rundir)

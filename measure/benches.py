@@ -93,7 +93,7 @@ def offset(rundir):
 
 # ---------------------------------------------------------------- wakeup
 
-def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None):
+def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None, departure_from=None):
     rundir = _folder(rundir)
     op = read_raw(rundir / "wakeup_op.raw", ["v(out)", "i(vdd)"], "op")
     path = rundir / "wakeup_tran.raw"
@@ -110,7 +110,8 @@ def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None):
     figures = [(figure, wake.seconds * 1e6)]
     if disturbance:
         with _about(path):
-            step = departure(tran["time"], tran["v(out)"], tran["v(en)"], op["v(out)"][0], after)
+            step = departure(tran["time"], tran["v(out)"], tran["v(en)"], op["v(out)"][0], after,
+                             departure_from)
         figures.append((disturbance, step * 1e3))
     return figures
 

@@ -138,13 +138,13 @@ def wake_time(t, out, idd, en, out_final, idd_final, after=0.0):
     return Wake(settled - t_en, "")
 
 
-def departure(t, out, en, out_final, after=0.0):
-    """Largest |OUT - out_final| from EN rising (after `after`) to the end."""
-    t_en = rise_time(t, en, after)
+def departure(t, out, en, out_final, after=0.0, start=None):
+    """Largest |OUT - out_final| from EN rising (after `after`), or from `start`, to the end."""
+    t_from = rise_time(t, en, after) if start is None else start
     t, out = _waveform(t, out)
-    keep = t >= t_en
+    keep = t >= t_from
     if not keep.any():
-        raise MeasureError(f"no samples after EN rises at {t_en:.6g} s")
+        raise MeasureError(f"no samples after {t_from:.6g} s")
     return float(np.max(np.abs(out[keep] - out_final)))
 
 

@@ -85,6 +85,18 @@ def test_wakeup(good_run):
     assert values["t_wake_us"] == pytest.approx(0.3 * np.log(0.5 / (1e-3 * 2.15)), rel=1e-2)
 
 
+def test_wakeup_departure_from_fixed_time(good_run):
+    # from the EN edge the whole 0.5 V step counts, from 2 us only its tail
+    values, _ = run("wakeup", good_run, "--disturbance", "step_mv")
+    assert values["step_mv"] == pytest.approx(500, rel=1e-2)
+    values, _ = run("wakeup", good_run, "--disturbance", "step_mv", "--departure-from", 2e-6)
+    assert values["step_mv"] == pytest.approx(500 * np.exp(-(2 - 1.0005) / 0.3), rel=1e-2)
+
+
+def test_wakeup_departure_from_needs_disturbance(good_run, capsys):
+    fails(capsys, "wakeup", good_run, "--departure-from", 2e-6, message="needs --disturbance")
+
+
 def test_wakeup_late_output_is_a_lower_bound(tmp_path):
     # OUT settles with tau = 3 us, so it is still outside its band at 6 us
     folder = run_deck("wakeup_rc", tmp_path, replace=[("co  out 0  0.3n", "co  out 0  3n")])

@@ -183,6 +183,16 @@ def test_departure_against_final_not_start():
     assert departure(T, out, EN, OUT_HIGH) == pytest.approx(OUT_HIGH - 1.5, rel=1e-3)
 
 
+def test_departure_from_fixed_time():
+    out = OUT_HIGH + pulse(1.5e-6, -0.6) + pulse(3.5e-6, 0.03)
+    assert departure(T, out, EN, OUT_HIGH, start=2e-6) == pytest.approx(0.03, abs=1e-12)
+
+
+def test_departure_from_after_the_run():
+    with pytest.raises(MeasureError, match="no samples after"):
+        departure(T, np.full_like(T, OUT_HIGH), EN, OUT_HIGH, start=20e-6)
+
+
 def test_departure_needs_enable_edge():
     with pytest.raises(MeasureError, match="never rises"):
         departure(T, np.full_like(T, OUT_HIGH), np.zeros_like(T), OUT_HIGH)
