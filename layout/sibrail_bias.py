@@ -85,8 +85,8 @@ LOGIC_P_ROW = [
 
 # Channel tracks, top first. Nets of the top rows take the upper tracks, so
 # that their lines seldom pass beside those of the bottom rows.
-TRACKS = ["NF", "NCF", "VBN", "VBNC", "VBPC", "VBP", "CMP", "ENA", "ENB",
-          "EN", "CMP1", "CMP2", "CMP3", "ENI", "NCG", "IBIAS"]
+TRACKS = ["NCG", "NF", "NCF", "VBN", "VBNC", "VBPC", "VBP", "CMP", "ENA",
+          "ENB", "EN", "CMP1", "CMP2", "CMP3", "ENI", "IBIAS"]
 
 # ---------------------------------------------------------------- spacing (um)
 PITCH         = 0.7      # channel track pitch
@@ -103,11 +103,13 @@ RES_W, RES_L  = 0.35, 40
 RES_SEGMENTS  = 4
 RES_GAP       = 0.6
 
-# The EN pad sits in PAD_GAP. The gap and LOGIC_SHIFT set the offset between
-# the two logic rows, which keeps their channel lines apart: check met2 after
-# changing either, or the length of a device in the logic rows.
-PAD_GAP       = 3.2
-LOGIC_SHIFT   = 0.7
+# The lower logic row starts LOGIC_OFFSET left of the upper one, which keeps
+# their channel lines apart: check met2 after changing the offset or the
+# length of a device in the logic rows. The EN pad sits in PAD_GAP left of
+# the lower logic row.
+LOGIC_GAP     = 1.7      # VBP mirror to the upper logic row
+LOGIC_OFFSET  = 0.5
+PAD_GAP       = 3.3
 
 
 def box(x1, y1, x2, y2):
@@ -197,17 +199,15 @@ def pad(cell, x, y, size, net):
 def draw(layout):
     cell = layout.create_cell("sibrail_bias")
 
-    # substrate rows along the bottom
+    # substrate rows along the bottom, up to the EN pad
     ibias = row(cell, 0, 0, IBIAS_ROW, "nfet", "top")
     x = right_of(outline(ibias), GROUP_GAP)
-    capacitor = row(cell, x, 0, CAP_ROW, "nfet", "top")
-    en_x = snap(outline(capacitor).right + PAD_GAP / 2)
-    x = right_of(outline(capacitor), PAD_GAP)
-    logic_n = row(cell, x, 0, LOGIC_N_ROW, "nfet", "top")
-    bottom = ibias + capacitor + logic_n
+    capacitor = row(cell, x, 0, CAP_ROW[:1], "nfet", "top")
 
-    # channel
-    low = max(device.gates[0].top for _, device, *_ in bottom) + CHANNEL_GAP + 0.16
+    # channel, over the widest device of the lower rows
+    sample = capacitor[0][1]
+    widest = max(spec[1] for spec in IBIAS_ROW + CAP_ROW + LOGIC_N_ROW)
+    low = widest + sample.gates[0].top - sample.diff.top + CHANNEL_GAP + 0.16
     track_y = {net: snap(low + (len(TRACKS) - 1 - i) * PITCH) for i, net in enumerate(TRACKS)}
     y = snap(track_y[TRACKS[0]] + 0.16 + CHANNEL_GAP + RING_DROP)
 
@@ -219,8 +219,19 @@ def draw(layout):
     ncf = row(cell, x, y, NCF_ROW, "pfet", "bottom")
     x = right_of(outline(ncf), 2 * WELL_OVERHEAD + WELL_GAP)
     mirror = row(cell, x, y, VBP_ROW, "pfet", "bottom")
-    x = right_of(outline(mirror), GROUP_GAP + LOGIC_SHIFT)
+    x = right_of(outline(mirror), LOGIC_GAP)
     logic_p = row(cell, x, y, LOGIC_P_ROW, "pfet", "bottom")
+
+    # Place the lower logic row from the upper one, not from the rows to its
+    # left, so that a length change in the IBIAS row leaves the pair intact.
+    # The other three capacitor units follow it.
+    x = snap(find(logic_p, "xpcd").diff.left - LOGIC_OFFSET)
+    if x < right_of(outline(capacitor), PAD_GAP):
+        raise RuntimeError("no room for the EN pad left of the lower logic row")
+    logic_n = row(cell, x, 0, LOGIC_N_ROW, "nfet", "top")
+    en_x = snap(outline(logic_n).left - PAD_GAP / 2)
+    capacitor += row(cell, right_of(outline(logic_n), 0), 0, CAP_ROW[1:], "nfet", "top")
+    bottom = ibias + capacitor + logic_n
 
     # wells
     cascode_well = dv.tap_ring(cell, outline(cascode), "n")
@@ -231,13 +242,24 @@ def draw(layout):
     x = snap(vdd_well.extent.right + WELL_GAP + 0.4)
     resistor = dv.res_high_po(cell, x, snap(y - RING_DROP + 2.08), RES_W, RES_L, RES_SEGMENTS, RES_GAP)
 
-    # NCG diode under the resistor
-    ncg = row(cell, snap(resistor["extent"].left + 0.2), 0, NCG_ROW, "nfet", "top")
-    bottom += ncg
+    # NCG diode right of the resistor, top level with the VBN diode's, so
+    # that both hook to the guard ring's top side. The lower row now runs
+    # under the resistor, which leaves no room for the diode there.
+    ncg_y = snap(y + VBN_ROW[0][1] - NCG_ROW[0][1])
+    ncg = row(cell, right_of(resistor["extent"], GROUP_GAP), ncg_y, NCG_ROW, "nfet", "bottom")
+    substrate_top = vbn + ncg
+
+    # Refuse rows that run into one another. A device drawn over another
+    # merges their strips and can tie a signal to the guard ring.
+    placed = bottom + substrate_top + cascode + ncf + mirror + logic_p
+    for i, (name, device, *_) in enumerate(placed):
+        for other, neighbour, *_ in placed[i + 1:]:
+            if device.bbox.overlaps(neighbour.bbox):
+                raise RuntimeError(f"{name} overlaps {other}")
 
     # guard ring
     inner = db.DBox()
-    for _, device, *_ in bottom + vbn:
+    for _, device, *_ in bottom + substrate_top:
         inner += device.bbox.enlarged(0.3, 0.3)
     for well in (cascode_well, ncf_well, vdd_well):
         inner += well.extent.enlarged(WELL_TO_GUARD, WELL_TO_GUARD)
@@ -248,7 +270,7 @@ def draw(layout):
     # sources to rings, other terminals to the channel
     drops = []
     hook(cell, bottom, "VSS", guard.sides["bottom"].top, drops)
-    hook(cell, vbn, "VSS", guard.sides["top"].bottom, drops)
+    hook(cell, substrate_top, "VSS", guard.sides["top"].bottom, drops)
     hook(cell, cascode, "NF", cascode_well.sides["top"].bottom, drops)
     hook(cell, ncf, "NCF", ncf_well.sides["top"].bottom, drops)
     hook(cell, mirror + logic_p, "VDD", vdd_well.sides["top"].bottom, drops)
