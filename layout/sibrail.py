@@ -139,8 +139,9 @@ def draw(layout):
     for x in strap_x["VDD"]:
         stub(top, x, rail_y["VDD"], vdd_y, SUPPLY)
     stub(top, *at["bias"]["VSS"], vss_y)
-    for name in ("input", "fold", "output"):
+    for name in ("input", "fold"):
         stub(top, *at[name]["VDD"], vdd_y)
+    stub(top, *at["output"]["VDD"], vdd_y, SUPPLY)   # driver current, a few mA in slew
 
     # input to fold: met3 out of each port, a met4 jog in the gap
     gap_left = x_input + size["input"].width()
