@@ -37,7 +37,7 @@ and the enable chain.
                                                                     v
             +------------------ sibrail_output -----------------+
             | PMOS common-source driver, NMOS sink, Rz + Cc     |---> OUT
-            | OUT1 clamp and sink switch, released by ENI       |
+            | output switch and driver diode, released by ENI   |
             +---------------------------------------------------+
   IBIAS --->+------------------ sibrail_bias -------------------+
   EN ------>| 2 uA mirror, cascode bias, enable, ENI release    |---> VBN VBNC VBP VBPC ENI

@@ -29,7 +29,7 @@ from outside, biases every block and turns the amplifier off when EN is low.
                                                                     v
             +------------------ sibrail_output -----------------+
             | PMOS common-source driver, NMOS sink, Rz + Cc     |---> OUT
-            | OUT1 clamp and sink switch, released by ENI       |
+            | output switch and driver diode, released by ENI   |
             +---------------------------------------------------+
   IBIAS --->+------------------ sibrail_bias -------------------+
   EN ------>| 2 uA mirror, cascode bias, enable, ENI release    |---> VBN VBNC VBP VBPC ENI
