@@ -177,10 +177,13 @@ def draw(layout):
         track(cell, sides["left"].left, sides["right"].right, y_top, 0.8)
         via(cell, sides["left"].left, y_top - 0.4, sides["left"].right, y_top + 0.4)
         via(cell, sides["right"].left, y_top - 0.4, sides["right"].right, y_top + 0.4)
+        # Every other unit is mirrored so that drains face drains, which
+        # keeps OUT1 and Y1 clear of the source strips.
         y_drain = (y_y1, y_out1)[side]
-        for unit in units:
-            strip_via(cell, unit.sources[0], y_top, 0.8)
-            strip_via(cell, unit.drains[0], y_drain, 0.8)
+        for index, unit in enumerate(units):
+            source, drain = unit.strips if index % 2 == 0 else unit.strips[::-1]
+            strip_via(cell, source, y_top, 0.8)
+            strip_via(cell, drain, y_drain, 0.8)
         gate = plate(cell, [units[0].gates[0], units[-1].gates[0]], sides["bottom"].top + 0.2, units[0].gates[0].top)
         x = (gate.left + gate.right) / 2
         via(cell, x - 0.5, gate.bottom, x + 0.5, gate.top)

@@ -20,10 +20,12 @@ N_SWITCHES, P_SWITCHES = 3, 5
 # Small devices, one row a side, with the same lengths in the same order so
 # that each column of strips and gates carries one net. The pass pairs' gates
 # differ, so TRACKS puts each lower-row gate net below its upper-row partner.
+# The OUT1 strips of the branch switch and the driver diode face each other
+# and share one drop, clear of the gate drops beside them.
 # name, W, L, left strip, gate, right strip
 SMALL_N = [
     ("xzn",   8,    0.5, "RZA",  "ENI",  "OUT1"),
-    ("xdn",   4,    0.5, "D",    "HOLD", "OUT1"),
+    ("xdn",   4,    0.5, "OUT1", "HOLD", "D"),
     ("xib_n", 2,    0.5, "VSS",  "ENI",  "ENB"),
     ("xhd_n", 0.42, 4,   "VSS",  "ENI",  "HOLD"),
     ("xrn_n", 4,    0.5, "VSS",  "HOLD", "RUN"),
@@ -31,7 +33,7 @@ SMALL_N = [
 ]
 SMALL_P = [
     ("xzp",   8,    0.5, "RZA",  "ENB",  "OUT1"),
-    ("xdp",   8,    0.5, "D",    "RUN",  "OUT1"),
+    ("xdp",   8,    0.5, "OUT1", "RUN",  "D"),
     ("xib_p", 4,    0.5, "VDD",  "ENI",  "ENB"),
     ("xhd_p", 0.84, 4,   "VDD",  "ENI",  "HOLD"),
     ("xrn_p", 8,    0.5, "VDD",  "HOLD", "RUN"),
@@ -93,10 +95,22 @@ def gate_plate(cell, devices):
 
 # ---------------------------------------------------------------- wiring
 def hook(cell, placed, body, side, drops):
-    """Body strips strapped to a ring side, every other terminal a drop."""
-    for device, left, gate, right in placed:
+    """Body strips strapped to a ring side, every other terminal a drop;
+    facing strips of neighbours on one net are bridged and share a drop."""
+    shared = []
+    for index, ((device, _, _, net), (neighbour, facing, _, _)) in enumerate(zip(placed, placed[1:])):
+        if net == facing != body:
+            first, second = device.strips[1], neighbour.strips[0]
+            y = snap((max(first.bottom, second.bottom) + min(first.top, second.top)) / 2)
+            wire(cell, "met1", first.left, y - 0.16, second.right, y + 0.16)
+            drops.append((net, snap((first.right + second.left) / 2), y))
+            shared += [(index, 1), (index + 1, 0)]
+
+    for index, (device, left, gate, right) in enumerate(placed):
         drops.append((gate, *centre(device.gates[0])))
-        for strip, net in zip(device.strips, (left, right)):
+        for position, (strip, net) in enumerate(zip(device.strips, (left, right))):
+            if (index, position) in shared:
+                continue
             if net != body:
                 drops.append((net, *centre(strip)))
             elif side.bottom > strip.top:
