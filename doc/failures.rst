@@ -639,3 +639,17 @@ row). The model sets each mid-range tail to its rail current over four and
 fades each sense share with its main pair, so it misses the later fade of
 the sense pairs in the transitions. Fitting the mid-range tails and the sense
 fades from the input block would mend it; that has not been done.
+
+6.8 Output-switch delay read as compensation capacitance
+--------------------------------------------------------
+
+With the switched output stage (2.11) the model's bandwidth error at tt rose
+to 14.97 % against the extracted amplifier, over the row's 10 % (``signoff
+sim signoff/sibrail.toml model --corner tt``). The fit read Cc as 2.30 pF
+from the OUT1-to-OUT transadmittance below 100 kHz, where the previous stage
+gave 2.16 pF. The driver's current now reaches OUT through the output switch
+and the capacitance of D, a delay of about 0.1 ns, which adds a term j w gm
+tau that reads as 0.12 pF beside Cc at every frequency. Cc and Rz are now
+fitted, with that term apart, over 1 kHz to 30 MHz: 2.18 pF and 8.59 kOhm,
+and the error at tt is 8.92 %. The planted boost-mirror fault gives 17.9 %
+with the same fit.

@@ -376,6 +376,44 @@ def output_fit(folder, vdd):
     return {"vsg_out": vdd - v_rest, "gm_out": gm_out, "i_sink": i_sink}, v_rest
 
 
+def fit_branch(f, branch, band=(1e3, 3e7)):
+    """Cc and Rz in series from OUT1 to OUT, from the branch's transadmittance.
+
+    The driver's current reaches OUT through the output switch, whose
+    resistance and the capacitance of the drain node D delay it by about
+    0.1 ns. That adds a term j w gm tau to the transadmittance, which looks
+    like 0.1 pF beside Cc at every frequency and is fitted apart here, since
+    a pole near 1 GHz plays no part in the loop.
+    """
+    keep = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("too few points of the compensation branch to fit")
+    w, y = 2 * np.pi * f[keep], branch[keep]
+
+    def solve(extra):
+        z = 1 / (y - 1j * w * extra)
+        rz = float(np.median(z.real))
+        cc = float(np.median(-1 / (w * z.imag)))
+        model = 1j * w * cc / (1 + 1j * w * rz * cc) + 1j * w * extra
+        return float(np.max(np.abs(model - y) / np.abs(y))), cc, rz
+
+    # golden-section search on the extra term, Cc and Rz solved at each step
+    low, high = 0.0, 0.5 * float(np.median(y.imag[:5] / w[:5]))
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(a)[0] < solve(b)[0]:
+            high = b
+        else:
+            low = a
+    error, cc, rz = solve(0.5 * (low + high))
+    if error > 0.05:
+        raise MeasureError(f"the compensation branch fits Cc in series with Rz only to {error:.1%}")
+    if not (cc > 0 and rz > 0):
+        raise MeasureError(f"the compensation branch gives Cc {cc:.4g} F and Rz {rz:.4g} Ohm, not positive")
+    return cc, rz
+
+
 def network_fit(folder, vdd, p):
     raw = read_raw(folder / "output_conductance.raw", ["v(out)", "i(vout)"], "dc")
     g_total = -np.polyfit(raw["v(out)"].real, raw["i(vout)"].real, 1)[0]
@@ -387,9 +425,7 @@ def network_fit(folder, vdd, p):
     w = 2 * np.pi * f
     y21 = drive["i(vout)"]
     branch = y21 - y21[0].real
-    cc = float(np.median(branch.imag[(f >= 1e3) & (f <= 1e5)] / w[(f >= 1e3) & (f <= 1e5)]))
-    band = (f >= 2e6) & (f <= 10e6)
-    rz = float(np.median((1 / branch[band]).real))
+    cc, rz = fit_branch(f, branch)
     c1_out = float(np.median((-drive["i(vo1)"]).imag[f <= 1e5] / w[f <= 1e5])) - cc
 
     held = read_raw(folder / "output_ac_out.raw", ["frequency", "i(vo1)", "i(vout)"], "ac")

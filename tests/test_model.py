@@ -113,6 +113,39 @@ def test_halved_mirror_pole_is_seen():
     assert mirror == pytest.approx(5e6, rel=0.05)
 
 
+def branch(f, cc=2.1e-12, rz=8e3, delay=0.0, gm=1.4e-3):
+    w = 2 * np.pi * f
+    return 1j * w * cc / (1 + 1j * w * rz * cc) + 1j * w * gm * delay
+
+
+def test_branch_of_cc_and_rz():
+    f = np.logspace(2, 8, 121)
+    cc, rz = model.fit_branch(f, branch(f))
+    assert cc == pytest.approx(2.1e-12, rel=1e-3)
+    assert rz == pytest.approx(8e3, rel=1e-3)
+
+
+def test_branch_with_switch_delay_keeps_cc():
+    # 0.1 ns on the driver's path reads as 0.14 pF beside Cc if not fitted apart
+    f = np.logspace(2, 8, 121)
+    cc, rz = model.fit_branch(f, branch(f, delay=0.1e-9))
+    assert cc == pytest.approx(2.1e-12, rel=1e-2)
+    assert rz == pytest.approx(8e3, rel=1e-2)
+
+
+def test_branch_with_second_order_rolloff_fails():
+    f = np.logspace(2, 8, 121)
+    rolled = branch(f) / (1 + 1j * f / 3e6)
+    with pytest.raises(MeasureError, match="fits Cc in series with Rz only"):
+        model.fit_branch(f, rolled)
+
+
+def test_branch_of_reversed_sign_fails():
+    f = np.logspace(2, 8, 121)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_branch(f, -branch(f))
+
+
 def test_rest_level_of_square_law_driver():
     v_out1 = np.linspace(1.1, 2.9, 361)
     drive = 5e-3 * np.clip(3.3 - v_out1 - 0.89, 0, None) ** 2
