@@ -2,7 +2,12 @@
 * sibrail_bias.spice  cascode bias generator with enable
 * ============================================================================
 * Node names
-*   ENB, ENA     enable complement and buffered enable
+*   ENB          enable complement
+*   ENS, ENST    slow copy of EN and its current-starved tail
+*   ENSB, ENSD   ENS inverted and squared
+*   ENBP         ENBD pull-up stack
+*   ENBD, ENAD   ENB delayed on EN falling and its complement
+*   ENIP         ENI pull-up stack
 *   NF, NCF      drains of the cascoded VBN and VBNC feeds
 *   NCG          VBNC stack, gate of the bottom mirror replica
 *   CMP          wake-up comparator output
@@ -15,10 +20,45 @@
 xien_n   ENB   EN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 * Twice the NMOS width for a threshold near mid-supply
 xien_p   ENB   EN    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-* Same as the first inverter
-xiena_n  ENA   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-* Same as the first inverter
-xiena_p  ENA   ENB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ---------------------------------------------------------------- power-down delay
+* At EN falling a current-starved tail discharges ENS, so the bias switches
+* act 20 to 50 ns after ENB rises and at least 13 ns after ENI has opened
+* the output switch. The delay follows IBIAS and a gate capacitor, not the
+* corner: a long pull-down alone would be quickest at ff_hot, 5.5 V, where
+* the output switch also opens soonest. At EN rising ENBD falls straight
+* from EN, so the wake-up is unchanged.
+* Weak, so that ENSD rises only after EN has taken ENBD down
+xens_p   ENS   ENB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* Connects the tail while EN is low
+xens_n   ENS   ENB   ENST  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Copy of the VBNC replica, 1.0 to 1.6 uA. Not on IBIAS, because gate area
+* there slows the bias start at wake-up (3 ns at ff_hot for W=0.5 L=4).
+xenst_n  ENST  NCG   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=0.5   l=4    ad=0.145 as=0.145 pd=1.58  ps=1.58
+* Latches ENS low once ENBD rises, because the bias switches then take NCG
+* away from the starved tail and a floating ENS would leak up at 125 C
+xenst_l  ENST  ENBD  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* About 12 fF of the 16 to 20 fF on ENS
+xcens    VSS   ENS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Two inverters square the slow ENS edge. With one, ENBD crept up to 0.5 V
+* over 30 ns at ff_hot and the bias switches leaked VBN down before acting.
+xiens_n  ENSB  ENS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xiens_p  ENSB  ENS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xiensd_n ENSD  ENSB  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xiensd_p ENSD  ENSB  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* NOR of ENSD and EN. EN releases the bias switches on its own ramp, as it
+* did through ENB. Released by the sharp ENSD edge instead, xsib injected
+* its channel charge into IBIAS, 25 mV below VSS at ff_hot, and the wake-up
+* took up to 1.7 ns longer.
+xienbd_n ENBD  ENSD  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Twice the width, for a threshold on EN a little below ENB's
+xienbd_m ENBD  EN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Series pair at twice the inverter width
+xienbd_p ENBD  ENSD  ENBP  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xienbd_q ENBP  EN    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* ENAD for the PMOS bias switches
+xienad_n ENAD  ENBD  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xienad_p ENAD  ENBD  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- IBIAS input
 * 2 uA at 1 uA/um. L=8 keeps channel-length modulation low in the 1:5
@@ -112,20 +152,28 @@ xcmp3_p  CMP3  CMP2  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=
 * instead of following the CMP ramp. Weak enough for the power-down
 * switch to override it.
 xlat     CMP   CMP3  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
-* Drives the output stage branch switch and phase inverters, about 0.05 pF
+* NOR of CMP3 and ENB, drives the output stage branch switch and phase
+* inverters, about 0.05 pF. ENB drops ENI at once at EN falling, so the
+* output switch opens before the delayed bias switches act.
 xeni_n   ENI   CMP3  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-* Twice the NMOS width
-xeni_p   ENI   CMP3  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xenib_n  ENI   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Series pair at twice the single W=4, for the same ENI rise at the
+* release. CMP3 switches last and sits on ENI.
+xeni_p   ENI   CMP3  ENIP  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=8     l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xenib_p  ENIP  ENB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=8     l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- power-down switches
-* Short and narrow, they move only node charge and the 2 uA input
-xsib     IBIAS ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsbn     VBN   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsbnc    VBNC  ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-* Overrides the CMP latch, which is four times longer
+* Short and narrow, they move only node charge and the 2 uA input. On the
+* delayed ENBD and ENAD, so that no bias line moves before ENI has opened
+* the output switch.
+xsib     IBIAS ENBD  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbn     VBN   ENBD  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbnc    VBNC  ENBD  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Overrides the CMP latch, which is four times longer. On ENB, so that CMP
+* is discharged from EN falling and not from the bias going down.
 xscmp    CMP   ENB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 * Short and narrow, they move only node charge
-xsbp     VBP   ENA   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsbpc    VBPC  ENA   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbp     VBP   ENAD  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsbpc    VBPC  ENAD  VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 .ends sibrail_bias
