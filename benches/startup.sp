@@ -17,7 +17,9 @@ xdut  inp inn out en ibias vdd 0 sibrail
 
 * ---------------------------------------------------------------- buffer
 ren  vdd en  1k
-rin  mid inp 1k
+* A 10 mV input step at 26 us shows that OUT is driven, not held by the load
+vin  ins   0     dc {vdd/2} pwl(0 0 1u 0 2u {vdd/2} 26u {vdd/2} 26.01u {vdd/2+10m})
+rin  ins inp 1k
 vfb  out inn 0
 
 * Gear integration: the trapezoidal rule rings on i(vdd) after the
@@ -29,6 +31,6 @@ set num_threads=1
 op
 write wakeup_op.raw v(out) i(vdd)
 tran 5n 32u
-write wakeup_tran.raw v(out) v(en) i(vdd)
+write wakeup_tran.raw v(out) v(en) i(vdd) v(inp)
 .endc
 .end

@@ -9,7 +9,8 @@ wakeup  enable to settled output, unity-gain buffer
 * the transient must reach. The transient starts from its PWL value, low.
 ven  ens 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
 ren  ens en 1k
-vin  ins 0 {vdd/2}
+* A 10 mV input step at 25 us shows that OUT is driven, not held by the load
+vin  ins 0 dc {vdd/2} pwl(0 {vdd/2} 25u {vdd/2} 25.01u {vdd/2+10m})
 rin  ins inp 1k
 vfb  out inn 0
 
@@ -23,6 +24,6 @@ set num_threads=1
 op
 write wakeup_op.raw v(out) i(vdd)
 tran 5n 31u
-write wakeup_tran.raw v(out) v(en) i(vdd)
+write wakeup_tran.raw v(out) v(en) i(vdd) v(inp)
 .endc
 .end

@@ -637,6 +637,20 @@ run gives 3.70 us. The start-up and enable-pulse decks integrate the same way,
 which brought the start-up time at ff_cold from 7.19 to 3.45 us on the
 schematic.
 
+3.11 A wake-up bench blind to a held output
+-------------------------------------------
+
+With the drain-steering release (2.11) the driver and sink draw their
+current before ENI rises, so the supply current no longer marks the release,
+and with the input at VDD/2 the load holds a released and an unreleased OUT
+at the same level. The planted fault ``short_release_sink`` then left the
+output stage unreleased at tt, ss_cold and ff_hot, while the wake-up bench
+gave 3.84 to 4.70 us (schematic). The wake-up and start-up decks now step the
+input by 10 mV after the wake-up (25 and 26 us), the measurement takes its
+figures before the step, and a run whose OUT does not follow the step within
+10 % gives no figure. The fault's runs then move OUT by 0.00002 mV and fail
+the row.
+
 4. Stretch rows
 ===============
 

@@ -26,6 +26,8 @@ def _parser():
                         help="also print the largest |OUT - final| after EN rises, in mV")
     wakeup.add_argument("--departure-from", type=float, default=None, metavar="T",
                         help="take that departure from time T instead of the EN edge")
+    wakeup.add_argument("--probe", type=float, default=None, metavar="T",
+                        help="check that OUT follows the input step after T, and measure before it")
 
     supply = commands.add_parser("supply")
     supply.add_argument("rundir")
@@ -45,7 +47,7 @@ def _figures(args):
         if args.departure_from is not None and not args.disturbance:
             raise MeasureError("--departure-from needs --disturbance")
         return benches.wakeup(args.rundir, args.after, args.figure, args.disturbance,
-                              args.departure_from)
+                              args.departure_from, args.probe)
     if args.bench == "buffer":
         return benches.buffer(args.rundir, args.start)
     return getattr(benches, args.bench)(args.rundir)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasureError
-from .figures import departure, loop_figures, max_error, wake_time, window, window_mean, worst
+from .figures import departure, follows, loop_figures, max_error, wake_time, window, window_mean, worst
 from .raw import read_raw
 
 SERVO_LIMIT = 10e-3     # V, |v(out) - v(mid)| at an offset point
@@ -93,11 +93,21 @@ def offset(rundir):
 
 # ---------------------------------------------------------------- wakeup
 
-def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None, departure_from=None):
+def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None, departure_from=None, probe=None):
     rundir = _folder(rundir)
     op = read_raw(rundir / "wakeup_op.raw", ["v(out)", "i(vdd)"], "op")
     path = rundir / "wakeup_tran.raw"
-    tran = read_raw(path, ["time", "v(out)", "v(en)", "i(vdd)"], "tran")
+    names = ["time", "v(out)", "v(en)", "i(vdd)"] + (["v(inp)"] if probe is not None else [])
+    tran = read_raw(path, names, "tran")
+
+    # With the input at VDD/2 a held output and an awake one look alike, and
+    # so can their supply currents, so a small input step after `probe` must
+    # reach OUT. The wake-up figures are taken before it.
+    if probe is not None:
+        with _about(path):
+            follows(tran["time"], tran["v(inp)"], tran["v(out)"], probe)
+        keep = tran["time"] <= probe
+        tran = {name: values[keep] for name, values in tran.items()}
 
     # final values from the EN-high operating point, not from the run's end
     with _about(path):

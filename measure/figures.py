@@ -12,6 +12,7 @@ from .errors import MeasureError
 OUT_BAND    = 1e-3      # of |out_final|
 IDD_BAND    = 0.1       # of idd_final
 IDD_AWAKE   = 10e-6     # A
+PROBE_TOLERANCE = 0.1   # of the probe step
 
 
 class Loop(NamedTuple):
@@ -136,6 +137,22 @@ def wake_time(t, out, idd, en, out_final, idd_final, after=0.0):
     if settled <= t_en:
         raise MeasureError("OUT and the supply current were settled before EN rose")
     return Wake(settled - t_en, "")
+
+
+def follows(t, inp, out, probe):
+    """Check that OUT follows the input step made after `probe`, as an awake buffer does."""
+    t, inp = _waveform(t, inp)
+    _, out = _waveform(t, out)
+    if not t[0] < probe < t[-1]:
+        raise MeasureError(f"the probe step at {probe:.6g} s lies outside the run")
+    step_in = inp[-1] - np.interp(probe, t, inp)
+    step_out = out[-1] - np.interp(probe, t, out)
+    if abs(step_in) < 1e-3:
+        raise MeasureError(f"the input moves {step_in * 1e3:.3g} mV after {probe:.6g} s, no probe step")
+    if abs(step_out / step_in - 1) > PROBE_TOLERANCE:
+        raise MeasureError(
+            f"OUT moved {step_out * 1e3:.3g} mV for a {step_in * 1e3:.3g} mV input step at "
+            f"{probe:.6g} s, so the buffer is not awake")
 
 
 def departure(t, out, en, out_final, after=0.0, start=None):

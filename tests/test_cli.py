@@ -97,6 +97,10 @@ def test_wakeup_departure_from_needs_disturbance(good_run, capsys):
     fails(capsys, "wakeup", good_run, "--departure-from", 2e-6, message="needs --disturbance")
 
 
+def test_wakeup_probe_needs_the_input_vector(good_run, capsys):
+    fails(capsys, "wakeup", good_run, "--probe", 5e-6, message="v(inp)")
+
+
 def test_wakeup_late_output_is_a_lower_bound(tmp_path):
     # OUT settles with tau = 3 us, so it is still outside its band at 6 us
     folder = run_deck("wakeup_rc", tmp_path, replace=[("co  out 0  0.3n", "co  out 0  3n")])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, departure, rise_time, settle_time, wake_time
+from measure import MeasureError, departure, follows, rise_time, settle_time, wake_time
 
 T        = np.linspace(0, 10e-6, 20001)    # 0.5 ns steps
 T_EN     = 1.0005e-6                       # EN crosses half of 3.3 V here
@@ -196,3 +196,32 @@ def test_departure_from_after_the_run():
 def test_departure_needs_enable_edge():
     with pytest.raises(MeasureError, match="never rises"):
         departure(T, np.full_like(T, OUT_HIGH), np.zeros_like(T), OUT_HIGH)
+
+
+# ---------------------------------------------------------------- probe step
+
+STEP = 10e-3 * np.clip((T - 8e-6) / 10e-9, 0, 1)
+
+
+def test_awake_buffer_follows_the_probe():
+    follows(T, OUT_HIGH + STEP, OUT_HIGH + exponential(0, 1, 0.1e-6, 8e-6) * 10e-3, 8e-6)
+
+
+def test_held_output_does_not_follow():
+    with pytest.raises(MeasureError, match="not awake"):
+        follows(T, OUT_HIGH + STEP, np.full_like(T, OUT_HIGH), 8e-6)
+
+
+def test_inverted_follower_is_not_awake():
+    with pytest.raises(MeasureError, match="not awake"):
+        follows(T, OUT_HIGH + STEP, OUT_HIGH - STEP, 8e-6)
+
+
+def test_probe_needs_an_input_step():
+    with pytest.raises(MeasureError, match="no probe step"):
+        follows(T, np.full_like(T, OUT_HIGH), np.full_like(T, OUT_HIGH), 8e-6)
+
+
+def test_probe_outside_the_run():
+    with pytest.raises(MeasureError, match="outside the run"):
+        follows(T, OUT_HIGH + STEP, OUT_HIGH + STEP, 20e-6)
