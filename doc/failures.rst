@@ -356,63 +356,40 @@ and 0.1 deg in phase margin.
 2.13 OUT kick at power-down
 ---------------------------
 
-At EN falling ENB pulled VBN to VSS, and through ENA VBP and VBPC to VDD,
-within 5 ns. ENI still came through the wake-up comparator (xscmp
-discharging the 1.2 pF delay capacitor, then the L=10 and L=4 inverters)
-and fell about 20 ns later. In between, the sink was off while the driver
-still drove OUT through the closed output switch, and OUT rose by 91 to
-184 mV at ss_cold, ss_hot, ff_cold and ff_hot. The 50 kOhm load brings it
-back with a time constant of 0.5 us, so after a 100 ns EN-low pulse OUT was
-still up to 168 mV off when EN rose (runs in the first table below).
+At EN falling, ENB pulled VBN to VSS, and VBP and VBPC to VDD, within 5 ns,
+while ENI came through the wake-up comparator and the CMP inverters about
+20 ns later. In between, the sink was off while the driver still drove OUT
+through the closed output switch, and OUT rose by 91 to 184 mV at ss_cold,
+ss_hot, ff_cold and ff_hot. The load takes it back with a time constant of
+0.5 us, so after a 100 ns EN-low pulse OUT was still up to 168 mV off when
+EN rose.
 
-The fix orders the power-down in the bias block. ENI's driver is now a NOR
-of CMP3 and ENB, so ENI falls with ENB and the output switch is open 2 to
-7 ns later. The bias switches (xsib, xsbn, xsbnc, xsbp and xsbpc) take ENBD
-and ENAD, a copy of ENB that is delayed on EN falling only. A
-current-starved tail (xenst_n, a copy of the VBNC replica that carries 1.0
-to 1.6 uA) discharges ENS, which holds 16 to 20 fF, 12 fF of it in a gate
-capacitor (xcens). Two inverters square the slow edge, and xenst_l holds ENS
-low once the bias switches have taken the tail's gate away. The delay
-follows IBIAS and the capacitor rather than the corner, and runs from 20 ns
-at 3.0 V to 50 ns at 5.5 V. A long-channel pull-down alone was not used,
-because it would be fastest at ff_hot, 5.5 V, where the output switch also
-opens soonest. The tail hangs on NCG and not on IBIAS, because its 2 um2 of
-gate on IBIAS delayed the wake-up by 3 ns at tt and ff_hot (the wake-up
-decks of run final_signoff rerun with the tail on IBIAS, schematic). ENA
-drove only the two PMOS switches and was removed.
+ENI's driver is now a NOR of CMP3 and ENB, so ENI falls with ENB and the
+output switch is open 2 to 7 ns later. The bias switches (xsib, xsbn,
+xsbnc, xsbp and xsbpc) take ENBD and ENAD, a copy of ENB delayed on EN
+falling only. A current-starved tail (xenst_n, 1.0 to 1.6 uA from the VBNC
+replica) discharges about 18 fF on ENS, two inverters square the edge and
+xenst_l latches ENS low. The delay, 20 ns at 3.0 V to 50 ns at 5.5 V,
+follows IBIAS and the capacitor rather than the corner. A long-channel
+pull-down alone would be fastest at ff_hot, 5.5 V, where the output switch
+also opens soonest. The tail hangs on NCG, because gate area on IBIAS
+slowed the wake-up by 3 ns. At EN rising, EN itself releases the bias
+switches through the NOR that makes ENBD, so the wake-up is unchanged.
 
-At EN rising ENBD is the NOR of ENSD and EN, so EN releases the bias
-switches on its own ramp as it did through ENB, and the weak xens_p lets
-ENSD follow only afterwards. Released by the sharp ENSD edge instead, xsib
-injected its channel charge into IBIAS, 25 mV below VSS at ff_hot against
-8 mV before the fix, and the wake-up took 0.1 to 1.7 ns longer (run
-v5_wakeup, schematic).
-
-The internal nodes come from the enable-pulse decks of run
-final_enpulse_cross, rerun with the sign-off's ngspice start-up file to
-write them (schematic). Over its 16 corners the bias switches act 20 to
-50 ns after ENB rises and at least 13 ns after the output switch is open
-(13.1 ns at ss_hot with IBIAS at 2.4 uA). At 3.0 V no bias line moves by
-more than 10 mV before the switch is open. At 5.5 V, D steps by about 1.6 V
-as the switch opens, which couples up to 54 mV into VBN, VBPC and VBNC for
-a few nanoseconds while OUT is already off D.
-
-The enable-pulse figures before and after the fix are listed below (runs
-base_enpulse and final_enpulse, each with its _sshot and _ffcold runs,
-schematic). ss_hot and ff_cold are the crossings configuration's ss_cold
-and ff_hot run with ``--at temp=125`` and ``--at temp=-40``, which gives
-the sign-off corners. That configuration has no tt corner, and tt was not
-run. The kick is the largest \|OUT - OUT(2 us)\| while EN is low, read from
-the waveforms of the same runs.
+The table gives OUT's largest departure from its final value after EN rises
+again, and the kick while EN is low, from ``signoff sim
+benches/crossings.toml enpulse --at pulse=100e-9,2e-6 --schematic`` at
+ss_cold and ff_hot, with ``--at temp=125`` and ``--at temp=-40`` for ss_hot
+and ff_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - after 100 ns low, before (mV)
-     - after 100 ns low, after (mV)
-     - after 2 us low, before (mV)
-     - after 2 us low, after (mV)
+     - 100 ns low, before (mV)
+     - 100 ns low, after (mV)
+     - 2 us low, before (mV)
+     - 2 us low, after (mV)
      - kick, before (mV)
      - kick, after (mV)
    * - ss_cold
@@ -444,64 +421,11 @@ the waveforms of the same runs.
      - 123.8
      - 29.4
 
-Over the 16 corners of the crossings configuration (runs
-base_enpulse_cross and final_enpulse_cross, schematic) the departure after
-a 100 ns pulse is 54 to 72 mV (78 to 191 mV before), the departure after a
-2 us pulse is 46 to 58 mV (44 to 60 mV before), and the kick is at most
-41 mV (210 mV before). Pulses of 10, 30 and 60 ns at ss_cold and ff_hot
-give at most 80 mV (run final_enpulse_short, schematic).
-
-The sign-off rows at the five corners are listed below (runs base_signoff
-and final_signoff, schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - before
-     - after
-   * - wakeup (us)
-     - 2.6612 to 3.6976
-     - 2.6612 to 3.6971
-   * - wakeup_disturbance (mV)
-     - 44.42 to 56.52
-     - 44.42 to 55.96
-   * - startup (us)
-     - 2.6175 to 3.6810
-     - 2.6164 to 3.6815
-   * - startup_disturbance (mV)
-     - 59.71 to 142.81
-     - 59.71 to 142.82
-   * - ipd, largest (uA)
-     - 0.073
-     - 0.049
-
-The start-up at ff_hot is 0.45 ns longer (3.68147 against 3.68102 us) and
-its departure 0.01 mV larger. With EN tied to VSS through the supply ramp
-(the start-up decks of run final_signoff rerun that way, schematic) every
-bias line and ENI stay off, and the supply takes 3 to 31 nA at 32 us.
-
-Note that the wake-up departure at ff_cold depends on the deck's 5 ns step
-at the release. A version of this fix with a 6 fF capacitor (W=2 L=1) read
-66.1 mV there, while maximum steps of 1, 2, 4 and 4.5 ns gave 45.9 to
-48.5 mV, and 45.8 to 47.2 mV before the fix (runs v6_wakeup and
-base_signoff rerun with those steps, schematic). The kept version reads
-46.0 mV at the deck's step and 45.7 to 46.3 mV at the others.
-
-The planted fault startup_cap_to_vdd still fails startup_disturbance at
-every corner, 1101 to 2054 mV (run fault_startup_cap_to_vdd, schematic).
-The planted fault short_release_sink no longer fails the wake-up row on the
-schematic, with 3.73 to 4.70 us (run fault_short_release_sink). At ff_hot
-its CMP stalls at 0.15 V and the output stage is never released, as before
-the fix. In that state the amplifier draws 367.5 uA, within the supply band
-of its released state, and the load holds OUT at VDD/2, so the row sees a
-settled amplifier. Before the fix the row failed there only because the
-EN-high operating point of the faulty circuit landed on the middle
-equilibrium of the CMP latch (CMP at 2.55 V, 893 uA of crossover current,
-run base_fault_short_release_sink), which the supply current never reached
-in the transient. With the fix, Newton finds the stalled state instead. A
-row that sees whether the output stage was released is needed to catch
-this fault.
+Over the 16 corners of that configuration the departure after a 100 ns
+pulse is 54 to 72 mV (78 to 191 mV before) and the kick at most 41 mV
+(210 mV before). The wake-up, start-up and power-down current rows moved by
+less than 1 ns, 1 mV and 0.03 uA (``signoff sim signoff/sibrail.toml wakeup
+startup supply --schematic``).
 
 3. Benches and measurement
 ==========================
