@@ -14,79 +14,98 @@ from devices import snap
 # ---------------------------------------------------------------- rows
 # name, W, L, drain, gate, source
 IBIAS_ROW = [
-    ("dummy",   2,      8,    "VSS",   "VSS",   "VSS"),
-    ("xnm1",    2,      8,    "VBP",   "IBIAS", "VSS"),
-    ("xnm2",    2,      8,    "VBP",   "IBIAS", "VSS"),
-    ("xpcs",    3,      8,    "VBPC",  "IBIAS", "VSS"),
-    ("xnm3",    2,      8,    "VBP",   "IBIAS", "VSS"),
-    ("xnin",    2,      8,    "IBIAS", "IBIAS", "VSS"),
-    ("xnm4",    2,      8,    "VBP",   "IBIAS", "VSS"),
-    ("xcmp_n",  2,      16,   "CMP",   "IBIAS", "VSS"),
-    ("xnm5",    2,      8,    "VBP",   "IBIAS", "VSS"),
-    ("dummy",   2,      8,    "VSS",   "VSS",   "VSS"),
+    ("dummy",     2,      8,    "VSS",   "VSS",   "VSS"),
+    ("xnm1",      2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xnm2",      2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xpcs",      3,      8,    "VBPC",  "IBIAS", "VSS"),
+    ("xnm3",      2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xnin",      2,      8,    "IBIAS", "IBIAS", "VSS"),
+    ("xnm4",      2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("xcmp_n",    2,      16,   "CMP",   "IBIAS", "VSS"),
+    ("xnm5",      2,      8,    "VBP",   "IBIAS", "VSS"),
+    ("dummy",     2,      8,    "VSS",   "VSS",   "VSS"),
 ]
 CAP_ROW = [
-    ("xccmpa",  10,     10,   "VSS",   "CMP",   "VSS"),
-    ("xccmpb",  10,     10,   "VSS",   "CMP",   "VSS"),
-    ("xccmpc",  10,     10,   "VSS",   "CMP",   "VSS"),
-    ("xccmpd",  10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpa",    10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpb",    10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpc",    10,     10,   "VSS",   "CMP",   "VSS"),
+    ("xccmpd",    10,     10,   "VSS",   "CMP",   "VSS"),
 ]
 LOGIC_N_ROW = [
-    ("xien_n",  1,      0.5,  "ENB",   "EN",    "VSS"),
-    ("xiena_n", 1,      0.5,  "ENA",   "ENB",   "VSS"),
-    ("xsib",    2,      0.5,  "IBIAS", "ENB",   "VSS"),
-    ("xsbn",    2,      0.5,  "VBN",   "ENB",   "VSS"),
-    ("xsbnc",   2,      0.5,  "VBNC",  "ENB",   "VSS"),
-    ("xscmp",   1,      0.5,  "CMP",   "ENB",   "VSS"),
-    ("xcmp1_n", 1,      10,   "CMP1",  "CMP",   "VSS"),
-    ("xcmp2_n", 1,      4,    "CMP2",  "CMP1",  "VSS"),
-    ("xcmp3_n", 1,      0.5,  "CMP3",  "CMP2",  "VSS"),
-    ("xeni_n",  2,      0.5,  "ENI",   "CMP3",  "VSS"),
+    ("xsib",      2,      0.5,  "IBIAS", "ENBD",  "VSS"),
+    ("xenst_n",   0.5,    4,    "ENST",  "NCG",   "VSS"),
+    ("xenst_l",   1,      0.5,  "ENST",  "ENBD",  "VSS"),
+    ("xens_n",    1,      0.5,  "ENS",   "ENB",   "ENST"),
+    ("xcens",     2,      2,    "VSS",   "ENS",   "VSS"),
+    ("xscmp",     1,      0.5,  "CMP",   "ENB",   "VSS"),
+    ("xiens_n",   1,      0.5,  "ENSB",  "ENS",   "VSS"),
+    ("xiensd_n",  1,      0.5,  "ENSD",  "ENSB",  "VSS"),
+    ("xienbd_m",  2,      0.5,  "ENBD",  "EN",    "VSS"),
+    ("xienbd_n",  1,      0.5,  "ENBD",  "ENSD",  "VSS"),
+    ("xienad_n",  1,      0.5,  "ENAD",  "ENBD",  "VSS"),
+    ("xien_n",    1,      0.5,  "ENB",   "EN",    "VSS"),
+    ("xcmp1_n",   1,      10,   "CMP1",  "CMP",   "VSS"),
+    ("xcmp2_n",   1,      4,    "CMP2",  "CMP1",  "VSS"),
+    ("xcmp3_n",   1,      0.5,  "CMP3",  "CMP2",  "VSS"),
+    ("xenib_n",   2,      0.5,  "ENI",   "ENB",   "VSS"),
+    ("xeni_n",    2,      0.5,  "ENI",   "CMP3",  "VSS"),
+    ("xsbn",      2,      0.5,  "VBN",   "ENBD",  "VSS"),
+    ("xsbnc",     2,      0.5,  "VBNC",  "ENBD",  "VSS"),
 ]
 NCG_ROW = [
-    ("xncd",    3.3,    11.5, "NCG",   "NCG",   "VSS"),
+    ("xncd",      3.3,    11.5, "NCG",   "NCG",   "VSS"),
 ]
 VBN_ROW = [
-    ("xnd",     15,     6,    "VBN",   "VBN",   "VSS"),
+    ("xnd",       15,     6,    "VBN",   "VBN",   "VSS"),
 ]
 CASCODE_ROW = [
-    ("xpmc1",   10,     2,    "VBN",   "VBPC",  "NF"),
-    ("xpmc2",   10,     2,    "VBN",   "VBPC",  "NF"),
-    ("xpmc3",   10,     2,    "VBN",   "VBPC",  "NF"),
-    ("xpmc4",   10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc1",     10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc2",     10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc3",     10,     2,    "VBN",   "VBPC",  "NF"),
+    ("xpmc4",     10,     2,    "VBN",   "VBPC",  "NF"),
 ]
 NCF_ROW = [
-    ("xncc",    12,     2,    "VBNC",  "VBPC",  "NCF"),
+    ("xncc",      12,     2,    "VBNC",  "VBPC",  "NCF"),
 ]
 VBP_ROW = [
-    ("dummy",   18.75,  9,    "VDD",   "VDD",   "VDD"),
-    ("xpd1",    18.75,  9,    "VBP",   "VBP",   "VDD"),
-    ("xpm1",    18.75,  9,    "NF",    "VBP",   "VDD"),
-    ("xncs",    16.875, 9,    "NCF",   "VBP",   "VDD"),
-    ("xpd2",    18.75,  9,    "VBP",   "VBP",   "VDD"),
-    ("xpm2",    18.75,  9,    "NF",    "VBP",   "VDD"),
-    ("xcmp_p",  11.25,  9,    "CMP",   "VBP",   "VDD"),
-    ("xpm3",    18.75,  9,    "NF",    "VBP",   "VDD"),
-    ("xpd3",    18.75,  9,    "VBP",   "VBP",   "VDD"),
-    ("dummy",   18.75,  9,    "VDD",   "VDD",   "VDD"),
+    ("dummy",     18.75,  9,    "VDD",   "VDD",   "VDD"),
+    ("xpd1",      18.75,  9,    "VBP",   "VBP",   "VDD"),
+    ("xpm1",      18.75,  9,    "NF",    "VBP",   "VDD"),
+    ("xncs",      16.875, 9,    "NCF",   "VBP",   "VDD"),
+    ("xpd2",      18.75,  9,    "VBP",   "VBP",   "VDD"),
+    ("xpm2",      18.75,  9,    "NF",    "VBP",   "VDD"),
+    ("xcmp_p",    11.25,  9,    "CMP",   "VBP",   "VDD"),
+    ("xpm3",      18.75,  9,    "NF",    "VBP",   "VDD"),
+    ("xpd3",      18.75,  9,    "VBP",   "VBP",   "VDD"),
+    ("dummy",     18.75,  9,    "VDD",   "VDD",   "VDD"),
 ]
 LOGIC_P_ROW = [
-    ("xpcd",    2,      3.9,  "VBPC",  "VBPC",  "VDD"),
-    ("xsbpc",   2,      0.5,  "VBPC",  "ENA",   "VDD"),
-    ("xsbp",    2,      0.5,  "VBP",   "ENA",   "VDD"),
-    ("xiena_p", 2,      0.5,  "ENA",   "ENB",   "VDD"),
-    ("xien_p",  2,      0.5,  "ENB",   "EN",    "VDD"),
-    ("xcmp1_p", 2,      10,   "CMP1",  "CMP",   "VDD"),
-    ("xcmp2_p", 2,      4,    "CMP2",  "CMP1",  "VDD"),
-    ("xlat",    1,      2,    "CMP",   "CMP3",  "VDD"),
-    ("xcmp3_p", 2,      0.5,  "CMP3",  "CMP2",  "VDD"),
-    ("xeni_p",  4,      0.5,  "ENI",   "CMP3",  "VDD"),
+    ("xpcd",      2,      3.9,  "VBPC",  "VBPC",  "VDD"),
+    ("xsbpc",     2,      0.5,  "VBPC",  "ENAD",  "VDD"),
+    ("xsbp",      2,      0.5,  "VBP",   "ENAD",  "VDD"),
+    ("xens_p",    0.42,   2,    "ENS",   "ENB",   "VDD"),
+    ("xlat",      1,      2,    "CMP",   "CMP3",  "VDD"),
+    ("xiens_p",   2,      0.5,  "ENSB",  "ENS",   "VDD"),
+    ("xiensd_p",  2,      0.5,  "ENSD",  "ENSB",  "VDD"),
+    ("xienbd_q",  4,      0.5,  "ENBP",  "EN",    "VDD"),
+    ("xienbd_p",  4,      0.5,  "ENBD",  "ENSD",  "ENBP"),
+    ("xienad_p",  2,      0.5,  "ENAD",  "ENBD",  "VDD"),
+    ("xien_p",    2,      0.5,  "ENB",   "EN",    "VDD"),
+    ("xcmp1_p",   2,      10,   "CMP1",  "CMP",   "VDD"),
+    ("xcmp2_p",   2,      4,    "CMP2",  "CMP1",  "VDD"),
+    ("xcmp3_p",   2,      0.5,  "CMP3",  "CMP2",  "VDD"),
+    ("xenib_p",   8,      0.5,  "ENIP",  "ENB",   "VDD"),
+    ("xeni_p",    8,      0.5,  "ENI",   "CMP3",  "ENIP"),
 ]
 
 # Channel tracks, top first. Nets of the top rows take the upper tracks, so
 # that their lines seldom pass beside those of the bottom rows.
-TRACKS = ["NCG", "NF", "NCF", "VBN", "VBNC", "VBPC", "VBP", "CMP", "ENA",
-          "ENB", "EN", "CMP1", "CMP2", "CMP3", "ENI", "IBIAS"]
+TRACKS = ["NCG", "NF", "NCF", "VBN", "VBNC", "VBPC", "VBP", "CMP", "IBIAS"]
+
+# Logic tracks, top first. They run under the channel over the lower logic
+# row alone, whose devices are far shorter than the capacitor units.
+LOGIC_TRACKS = ["ENAD", "ENBD", "ENB", "EN", "ENSD", "ENSB", "ENST", "CMP1",
+                "CMP2", "CMP3", "ENI", "ENS"]
 
 # ---------------------------------------------------------------- spacing (um)
 PITCH         = 0.7      # channel track pitch
@@ -103,13 +122,15 @@ RES_W, RES_L  = 0.35, 40
 RES_SEGMENTS  = 4
 RES_GAP       = 0.6
 
-# The lower logic row starts LOGIC_OFFSET left of the upper one, which keeps
-# their channel lines apart: check met2 after changing the offset or the
-# length of a device in the logic rows. The EN pad sits in PAD_GAP left of
-# the lower logic row.
+# The lower logic row is placed so that the NMOS of LOGIC_PAIR sits under
+# its PMOS. The pairs after it line up the same way, so that each pair's gate
+# and drain lines share a net: check met2 after changing the order or a
+# length in the logic rows. The EN pad sits in PAD_GAP left of the lower
+# logic row.
 LOGIC_GAP     = 1.7      # VBP mirror to the upper logic row
-LOGIC_OFFSET  = 0.5
+LOGIC_PAIR    = ("xiens_n", "xiens_p")
 PAD_GAP       = 3.3
+DEVICE_GAP    = 0.4      # diffusion to diffusion in a row
 
 
 def box(x1, y1, x2, y2):
@@ -136,8 +157,13 @@ def row(cell, x, y, specs, kind, gate):
     for name, w, l, drain, gate_net, source in specs:
         device = dv.mos(cell, snap(x), y, kind, w, l, gate=gate)
         placed.append((name, device, drain, gate_net, source))
-        x = device.diff.right + 0.4
+        x = device.diff.right + DEVICE_GAP
     return placed
+
+
+def length(specs):
+    """Distance along a row from the first of specs to the device after them."""
+    return snap(sum(l + 2 * dv.SD_LENGTH / 1000 + DEVICE_GAP for _, _, l, *_ in specs))
 
 
 def find(placed, name):
@@ -159,6 +185,18 @@ def right_of(area, gap):
 # ---------------------------------------------------------------- wiring
 def hook(cell, placed, body, rail_y, drops):
     """Strap body terminals to the ring side at rail_y, list the others as drops."""
+    # A source on the net of the drain to its left is strapped to that drain
+    # in met1 and not dropped, because a short device cannot drop all three
+    # terminals: its gate line would pass within the met2 space of the source
+    # via. The drain drops only if the node has a track.
+    strapped = []
+    for (_, left, drain, *_), (_, right, _, _, source) in zip(placed, placed[1:]):
+        if source == drain != body:
+            first, second = left.strips[-1], right.strips[0]
+            dv.draw(cell, "met1", first.right, max(first.bottom, second.bottom), second.left,
+                    min(first.top, second.top))
+            strapped += [second] if source in TRACKS + LOGIC_TRACKS else [first, second]
+
     for _, device, drain, gate, source in placed:
         up = rail_y > device.diff.top
         bar = device.gates[0]
@@ -180,6 +218,8 @@ def hook(cell, placed, body, rail_y, drops):
             drops.append((gate, x, y))
 
         for strip, net in zip(device.strips, (source, drain)):
+            if strip in strapped:
+                continue
             if net != body:
                 drops.append((net, *centre(strip)))
             elif up:
@@ -204,11 +244,16 @@ def draw(layout):
     x = right_of(outline(ibias), GROUP_GAP)
     capacitor = row(cell, x, 0, CAP_ROW[:1], "nfet", "top")
 
-    # channel, over the widest device of the lower rows
+    # logic tracks over the lower logic row, channel over the other lower
+    # rows and the logic tracks
     sample = capacitor[0][1]
-    widest = max(spec[1] for spec in IBIAS_ROW + CAP_ROW + LOGIC_N_ROW)
-    low = widest + sample.gates[0].top - sample.diff.top + CHANNEL_GAP + 0.16
-    track_y = {net: snap(low + (len(TRACKS) - 1 - i) * PITCH) for i, net in enumerate(TRACKS)}
+    rise = sample.gates[0].top - sample.diff.top + CHANNEL_GAP + 0.16
+    logic_low = max(spec[1] for spec in LOGIC_N_ROW) + rise
+    track_y = {net: snap(logic_low + (len(LOGIC_TRACKS) - 1 - i) * PITCH)
+               for i, net in enumerate(LOGIC_TRACKS)}
+    widest = max(spec[1] for spec in IBIAS_ROW + CAP_ROW)
+    low = max(widest + rise, logic_low + len(LOGIC_TRACKS) * PITCH)
+    track_y.update({net: snap(low + (len(TRACKS) - 1 - i) * PITCH) for i, net in enumerate(TRACKS)})
     y = snap(track_y[TRACKS[0]] + 0.16 + CHANNEL_GAP + RING_DROP)
 
     # rows along the top
@@ -223,9 +268,11 @@ def draw(layout):
     logic_p = row(cell, x, y, LOGIC_P_ROW, "pfet", "bottom")
 
     # Place the lower logic row from the upper one, not from the rows to its
-    # left, so that a length change in the IBIAS row leaves the pair intact.
+    # left, so that a length change in the IBIAS row leaves the pairs intact.
     # The other three capacitor units follow it.
-    x = snap(find(logic_p, "xpcd").diff.left - LOGIC_OFFSET)
+    lower, upper = LOGIC_PAIR
+    lead = [spec[0] for spec in LOGIC_N_ROW].index(lower)
+    x = snap(find(logic_p, upper).diff.left - length(LOGIC_N_ROW[:lead]))
     if x < right_of(outline(capacitor), PAD_GAP):
         raise RuntimeError("no room for the EN pad left of the lower logic row")
     logic_n = row(cell, x, 0, LOGIC_N_ROW, "nfet", "top")
@@ -307,9 +354,12 @@ def draw(layout):
     pad(cell, en_x, bottom_y, 2.0, "EN")
 
     # tracks, close landings of one net joined on met2 as well
+    span = outline(logic_n)
     for net, xs in landings.items():
         y = track_y[net]
         xs = sorted(xs)
+        if net in LOGIC_TRACKS and (xs[0] < en_x or xs[-1] + 0.16 > span.right):
+            raise RuntimeError(f"the {net} track leaves the lower logic row")
         dv.draw(cell, "met1", snap(xs[0] - 0.16), snap(y - 0.16), snap(xs[-1] + 0.16), snap(y + 0.16))
         for left, right in zip(xs, xs[1:]):
             if right - left < 0.8:
