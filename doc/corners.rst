@@ -234,22 +234,48 @@ PMOS and W=12 L=6 NMOS, and the bias block's masters with them). After: 1.192 to
 degrees over the same samples. The case is the own row ``ugb_ratio_mismatch``
 (every one of 30 samples at most 1.4).
 
-2.6 Enable pulse and power-up (R14, R15)
-----------------------------------------
+2.6 Enable pulse and power-up (R14, R15, R53)
+---------------------------------------------
 
 Enable pulse (benches/enpulse.sp): the enabled buffer, EN low for 100 ns and
-for 2 us, then high; OUT back within 0.1 % at ss_cold after 2.36 and 2.42 us,
-at ff_hot after 2.47 and 2.50 us, against 10 us (crossings, group enpulse, on
-the extraction; the earlier schematic gave 1.79 to 2.06 us).
+for 2 us, then high. The table gives the time for OUT to return within
+0.1 % and OUT's largest departure from its final value after EN rises again
+(``signoff sim benches/crossings.toml enpulse --at pulse=100e-9,2e-6`` on
+the extraction). Because ENI now falls before any bias line at EN falling
+(SIBRAIL design failures, 2.13), OUT moves by at most 31 mV while EN is
+low, and the short pulse leaves no more on OUT than the plain wake-up.
 
-Power-up with EN tied to VDD, VDD ramped from 0 V in 1 us (benches/startup.sp):
-OUT within 0.1 % 2.25 us after the ramp starts at ss_cold and 2.46 us at
-ff_hot on the extraction (1.73 and 2.03 us on the earlier schematic). The ENI delay capacitor was moved from a PMOS to VDD to an NMOS to VSS
-(R15), so that it starts discharged at power-up and holds the output stage off
-until VBP has settled. With the capacitor on VDD the start-up deck gave 1.27
-and 1.17 us and no failure, so the deck alone does not show the R15 fault; the
-move was made on the review's reasoning. Start-up is the own row ``startup``
-at every corner.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - back after 100 ns low (us)
+     - departure (mV)
+     - back after 2 us low (us)
+     - departure (mV)
+   * - ss_cold
+     - 2.66
+     - 75.5
+     - 2.84
+     - 56.5
+   * - ff_hot
+     - 3.79
+     - 80.3
+     - 3.90
+     - 80.1
+
+Power-up with EN tied to VDD and VDD, the mid-supply source, the input and
+IBIAS ramped together from 0 V over 1 us (benches/startup.sp): OUT within
+0.1 % 2.79 us after the ramp starts at ss_cold and 3.84 us at ff_hot, and at
+most 144 mV from its final value once the supply is up (own rows
+``startup`` and ``startup_disturbance``, extraction). The ENI delay
+capacitor was moved from a PMOS to VDD to an NMOS to VSS (R15), so that it
+starts discharged at power-up and holds the output stage off until VBP has
+settled. The start-up time cannot show the slip, because an early release
+makes the start faster: with the capacitor on VDD the deck gives 1.67 to
+2.13 us, but OUT leaves its final value by 1.11 to 2.05 V once the supply is
+up (schematic, SIBRAIL design failures, 2.7). The departure row catches it,
+and the slip is the planted fault ``startup_cap_to_vdd``.
 
 2.7 Headroom at fast and hot (R21, R22, R37, R38)
 -------------------------------------------------
