@@ -695,18 +695,26 @@ Each curve is drawn by a committed script from the run named below it.
 5.1 Power-down and wake-up
 --------------------------
 
-With EN low, every bias line is pulled to its rail, so every branch stops,
-and the output stage's clamp holds OUT1 at VDD with the sink switched off. OUT
-is then high impedance and the load holds it. The supply current is leakage
-alone, 0.012 uA at 5.5 V and 125 C at tt on the extraction. When EN rises, a
-delay in the bias block (ENI) holds the output stage off until VBP and VBN
-have settled, 1.90 us at tt (model bench's wake-up deck on the extracted
-blocks). The output is within 0.1 % of its final value 2.22 us after EN at tt
-and 2.58 us at the slowest corner. The wider VBP family of the fold's top
-sources added about 0.35 us to both. The same release works at power-up with
-EN tied to VDD (start-up row, 2.46 us at worst). With EN low for 100 ns or for
-2 us, the output was back within 0.1 % after 2.36 to 2.50 us at ss_cold and
-ff_hot (extraction, SIBRAIL corners and mismatch record, section 2.6).
+With EN low, every bias line is pulled to its rail, so every branch stops.
+The output stage's driver and sink sit on their own drain node, which a
+switch joins to OUT only while the amplifier is released, so OUT is high
+impedance and the load holds it. The supply current is leakage alone,
+0.042 uA at 5.5 V and 125 C at worst on the extraction. At EN falling the
+output switch opens first and the bias lines follow 40 to 60 ns later, so
+OUT moves by at most 31 mV as the amplifier turns off.
+
+When EN rises, the bias settles, and the driver and sink take their
+currents on the drain node while the driver is held as a diode, so its gate
+already sits at its operating voltage. A delay in the bias block (ENI)
+holds the release until VBP and VBN have settled, then the compensation
+branch closes and the output switch joins the drain node to OUT. OUT leaves
+its final value by at most 77 mV during the wake-up and is within 0.1 % of
+it 2.87 to 3.94 us after EN (extraction, every corner, wake-up bench). With
+EN low for 100 ns or for 2 us, OUT was back within 0.1 % after 2.66 to
+3.90 us and left its final value by at most 80 mV (extraction, ss_cold and
+ff_hot, SIBRAIL corners and mismatch record, section 2.6). The same release
+works at power-up with EN tied to VDD: 3.84 us at worst, with OUT at most
+144 mV from its final value once the supply is up.
 
 5.2 Rated load and large signals
 --------------------------------
