@@ -245,6 +245,177 @@ error remains: 9.00 and 7.45 uA at ff_cold, 10.46 and 6.17 uA at ff_hot.
 Only a cascode on each feed would hold it, and the input block has no
 cascode bias. The miss at 5.5 V is an item of the pending list.
 
+Attempts 6 to 8 put a cascode under every PMOS tail unit and every unit of
+its reference, so that a tail and its reference sit at the same source-drain
+voltage at any supply. The cascode gate is made inside the block, and the
+block's ports are unchanged. Ratios come from the ac bench on the schematic,
+one run a corner and supply (``signoff sim signoff/sibrail.toml ac --corner
+X --schematic --samples 0 --at vdd=V``), and tails from the budget deck on
+the schematic (``make block DECK=budget CORNER=X VDD=V``). The same bench
+gave 1.2651 at ss_cold and 1.2136 at ff_hot, 5.5 V, for attempt 5, and
+1.1493 at ss_cold, 1.1887 at ss_hot and 1.1706 at ff_hot, 3.0 V.
+
+Attempt 6. A W=40 L=1 cascode, body on VDD, under each PMOS main and sense
+tail unit and each unit of RP and GP. The gate CP is a W=40 L=1 diode over a
+W=10 L=4 device in triode, fed 2 uA by a W=3 L=6 NMOS feed on VBN. The PMOS
+feeds were set to W=44.2, which centres both tails at 3.0 V without the L=1
+tail's drain error. The PMOS tail stayed within 10 % of It, but the NMOS
+main tail (L=1) and sense tail (L=3) kept their own drain error, and the
+NMOS tail reached 9.76 uA at ff_cold, 5.5 V. The ac bench needed gmin
+stepping at nearly every step at ff_hot, 5.5 V, and at ss_cold, ss_hot and
+ff_cold, 3.0 V, and such a run took 300 to 360 s against about 60 s. At
+ff_hot, 5.5 V, the bodies on VDD caused it: with each body on its own source
+a 21-step cut of the ac deck at ff_hot, 5.5 V, needed gmin stepping at 3 of
+its 42 operating points, against 2 for attempt 5. The 3.0 V part stayed in
+attempts 7 and 8.
+
+Attempt 7. PMOS cascodes with their bodies on their own sources and a W=20
+L=4 triode device under CP, and the mirror image on the NMOS side: a W=14
+L=1 cascode, body on VSS, under each NMOS tail unit and each unit of RN and
+GN, with CN from a W=14 L=1 diode over a W=6 L=4 device in triode, fed 2 uA
+by a W=11.25 L=9 PMOS feed on VBP. Every tail unit then sits about 0.05 V
+over Vdsat at ss_cold, 3.0 V, and 0.13 V (PMOS) and 0.09 V (NMOS) at ff_hot,
+5.5 V. What remains at 5.5 V is the feeds' own drain error: from 3.0 V to
+5.5 V the NMOS feeds into RP and GP deliver 6 to 8 % more (about half of it
+drain current beyond the channel current that the device reports, measured
+with ammeters in a copy of the budget deck) and the PMOS feeds 7 to 8 %
+more, and the boost subtraction multiplies the difference. The PMOS feeds
+were set to centre both tails over the corners (W=43.2 into RN, W=44.6 into
+GN). The ratio met 1.2 at both supplies, but ugb_min at ss_hot, 3.0 V, fell
+from 4.4637 to 4.4557 MHz. It is set at a common mode of VDD, where the NMOS
+pair works alone.
+
+Attempt 8. Attempt 7 with the RN feed at W=43.7 and the GP feed at W=12.18,
+which lift the boosted NMOS tail at VDD - 0.3 V by 1.2 % (31.88 uA at
+ss_hot, 3.0 V) and leave both mid-range tails within 0.02 uA of attempt 7.
+Every figure of the screen was met, and the candidate checks were run. The
+least phase margin is 63.04 degrees (ff_hot, 5.5 V, against 62.75 for
+attempt 5) and ugb_min at ss_hot, 3.0 V, is 4.4768 MHz (4.4637), but
+ugb_min_ibias_low fell from 3.902 to 3.855 MHz. The 150 runs of the offset
+bench (``signoff sim signoff/sibrail.toml offset --schematic`` at the five
+corners) all gave figures, with sigmas of at most 2.01 mV and no sample with
+both pairs steered, but six of them, at VDD - 0.3 V, fell back on ngspice's
+transient operating point (five at ss_cold, one at ff_hot). The ff_hot one
+(sample 3) gave -6.81 mV, where a DC sweep of the same sample from a common
+mode of VDD/2 reaches -0.02 mV, and the two states differ mainly at KN (0.32 V
+against 0.11 V). Attempt 5 needed the fallback in 3 of 60 runs at tt and
+ss_cold, with ordinary figures, and in none of 30 at ff_hot. The start-up
+bench on the schematic gave 3.26, 2.68 and 5.75 us at tt, ss_cold and ff_hot
+(attempt 5: 3.23, 2.66 and 5.78 us). The enable-pulse bench on the schematic
+(``signoff sim benches/crossings.toml enpulse --corner ss_cold,ff_hot
+--schematic --at pulse=100e-9,2e-6``, which has no tt corner) gave 130.5 and
+119.7 mV of departure after a 100 ns pulse at ss_cold and ff_hot (attempt 5:
+130.7 and 106.0 mV). The headroom table (``make headroom-table``) failed at
+ss_cold, 3.0 V, with IBIAS at 1.6 uA: with the common mode at VDD and OUT at
+2.5 V, Newton, gmin stepping and source stepping all failed, and the
+transient operating point left the driver fully on (source-gate voltage
+2.87 V) with the bottom cascode 0.230 V and the bottom mirror 0.119 V under
+Vdsat. Attempt 5 meets every case of the same table. A DC sweep of the
+common mode from 1.5 V in 10 mV steps lost the solution at 1.95 V and fell
+back on the transient operating point at 82 of its 151 points. Copies of the
+headroom deck place the fault in the PMOS cascodes: it appears with them
+alone, with CP from an ideal source as well, and not with the NMOS cascodes
+alone. The ac bench at 3.0 V needed gmin stepping at nearly every step, and
+a run took 300 to 370 s. Attempt 8 was dropped because a check that cannot
+find the operating point fails.
+
+The ratios of the three attempts are these (ac bench on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - VDD (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 6
+     - 5.5
+     - 1.0997
+     - 1.1901
+     - 1.1403
+     - 1.1263
+     - 1.1315
+   * - 6
+     - 3.0
+     - 1.0865
+     - 1.1514
+     - 1.1655
+     - 1.1020
+     - 1.1444
+   * - 7
+     - 5.5
+     - 1.1056
+     - 1.1804
+     - 1.1798
+     - 1.1180
+     - 1.1656
+   * - 7
+     - 3.0
+     - 1.1112
+     - 1.1772
+     - 1.1882
+     - 1.1224
+     - 1.1653
+   * - 8
+     - 5.5
+     - 1.1125
+     - 1.1876
+     - 1.1748
+     - 1.1225
+     - 1.1617
+   * - 8
+     - 3.0
+     - 1.1175
+     - 1.1849
+     - 1.1825
+     - 1.1275
+     - 1.1609
+
+The mid-range tails over the five corners are these (budget deck on the
+schematic, It = 8 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - VDD (V)
+     - PMOS tail (uA)
+     - NMOS tail (uA)
+   * - 6
+     - 3.0
+     - 7.75 (ss_cold) to 8.07 (ff_hot)
+     - 8.07 (tt) to 8.11 (ff_hot)
+   * - 6
+     - 5.5
+     - 7.31 (ss_cold) to 8.48 (ff_hot)
+     - 9.00 (ff_hot) to 9.76 (ff_cold)
+   * - 7
+     - 3.0
+     - 7.34 (ss_cold) to 7.91 (ff_hot)
+     - 7.37 (ff_hot) to 7.72 (ss_cold)
+   * - 7
+     - 5.5
+     - 7.35 (ss_cold) to 8.65 (ff_hot)
+     - 7.74 (ff_hot) to 8.60 (ss_cold)
+   * - 8
+     - 3.0
+     - 7.34 (ss_cold) to 7.91 (ff_hot)
+     - 7.38 (ff_hot) to 7.73 (ss_cold)
+   * - 8
+     - 5.5
+     - 7.35 (ss_cold) to 8.65 (ff_hot)
+     - 7.74 (ff_hot) to 8.61 (ss_cold)
+
+In attempt 8 the tails are 7.56 and 7.64 uA at tt, 3.3 V, and 6.15 and 6.02
+uA (against 6.4 uA) and 9.41 and 8.82 uA (against 9.6 uA) at ss_hot, 3.0 V,
+with IBIAS at 1.6 and 2.4 uA. None of the three is kept, so the circuit
+stays at attempt 5 and the ratio at 5.5 V stays a miss at 1.2651 (ss_cold).
+A further attempt needs the PMOS cascodes to keep a DC solution at a common
+mode of VDD, at ss_cold, 3.0 V, with IBIAS at 1.6 uA.
+
 2.11 OUT dip at wake-up
 -----------------------
 
