@@ -700,7 +700,7 @@ The output stage's driver and sink sit on their own drain node, which a
 switch joins to OUT only while the amplifier is released, so OUT is high
 impedance and the load holds it. The supply current is leakage alone,
 0.042 uA at 5.5 V and 125 C at worst on the extraction. At EN falling the
-output switch opens first and the bias lines follow 40 to 60 ns later, so
+output switch opens first and the bias lines follow 43 to 57 ns later, so
 OUT moves by at most 31 mV as the amplifier turns off.
 
 When EN rises, the bias settles, and the driver and sink take their

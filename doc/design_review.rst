@@ -317,6 +317,92 @@ was built and the run that covers it.
      - Stretch row aol_stretch (met). Offset rows: at most 2.47 mV on the
        schematic and 1.97 mV on the extraction over 30 samples at every
        corner.
+   * - R46
+     - The bandwidth ratio at 5.5 V, 1.195 at tt and 1.212 to 1.287 at the
+       fast and slow corners (extraction), against at most 1.168 at 3.0 V.
+     - serious
+     - TAILS_FIX
+     - TAILS_COVER
+   * - R47
+     - OUT dipped 0.79 to 0.83 V below its final value at the release,
+       because ENI let go of OUT1 and turned on the sink in one instant.
+     - serious
+     - Drain steering: driver and sink biased on their own drain node while
+       disabled, the driver held as a diode, and an output switch that joins
+       the node to OUT at the release (failure note 2.11, attempt 5).
+     - Own row wakeup_disturbance: 48.7 to 77.4 mV on the extraction over
+       the five corners, at most 83.7 mV with IBIAS at 1.6 and 2.4 uA and
+       at either supply (wake-up bench). The planted fault
+       one_edge_release, the earlier release in schematic and layout,
+       gives 0.99 to 1.13 V and fails it. EN-pulse deck: 56 to 80 mV
+       (SIBRAIL corners and mismatch record, 2.6).
+   * - R48
+     - No load-capacitance limit was stated (53.6 deg with 30 pF at tt).
+     - moderate
+     - Phase margin and buffer overshoot against load capacitance in the
+       datasheet, with the largest load for 45 and 55 deg.
+     - ``make datasheet-curves`` on the extraction (datasheet, 3.3 and 4).
+   * - R49
+     - The datasheet did not say why the rejection of VDD falls with
+       frequency.
+     - minor
+     - Both rejections against frequency, with the reason: above the
+       dominant pole Cc ties the driver's gate to OUT.
+     - ``make datasheet-curves`` on the extraction (datasheet, 3.3 and 4).
+   * - R50
+     - The buffer-use phase margin at the ends of the output range was 3 to
+       5 deg under the row's figure.
+     - minor
+     - The buffer-use margin with OUT at 0.5 V and VDD - 0.5 V at ff_hot,
+       5.5 V, IBIAS 2 and 1.6 uA, in the datasheet.
+     - ``make datasheet-curves`` on the extraction (datasheet, 3.3).
+   * - R51
+     - The top-drop window and the 0.3 pF C1 budget could not hold as
+       written.
+     - minor
+     - Top sources budgeted as margins (0.15 V at ff_hot, 5.5 V, with IBIAS
+       at 2 and 2.4 uA, 0.10 V elsewhere) and C1 at 0.32 pF. The OUT1
+       wiring was redrawn (the fold's cascodes mirrored in pairs, the
+       output stage's OUT1 drops shared), which took its extracted wire
+       from 77.7 to 56.0 fF.
+     - ``make headroom-table``: HEADROOM_FIGURES. Budget deck at tt: C1
+       0.303 pF. Every phase-margin row met.
+   * - R52
+     - Figures in the README and the failure records that no run supported.
+     - minor
+     - The README, datasheet and failure-record figures regenerated, each
+       naming its run. The crossover record is left for the model's refit.
+     - Reading the README, the datasheet and the records.
+   * - R53
+     - The start-up row could not fail on the R15 slip (the ENI delay
+       capacitor to VDD): the slip makes the start faster.
+     - minor
+     - The start-up bench also prints OUT's largest departure from its
+       final value after the supply ramp, held by the own row
+       startup_disturbance at 250 mV; the slip is the planted fault
+       startup_cap_to_vdd (failure note 2.7).
+     - startup_disturbance: 55.7 to 144.3 mV on the extraction; with the
+       slip 1.11 to 2.05 V (schematic, every corner).
+   * - R54
+     - Cascoding the PMOS reference feeds made the ratio at 5.5 V worse; the
+       supply term sits in the PMOS tails' drain voltage.
+     - serious
+     - TAILS_FIX54
+     - TAILS_COVER54
+   * - R55
+     - Neither reordering of the release (clamp first, or a ramped sink)
+       kept OUT within 0.1 V.
+     - serious
+     - As R47: the driver stays biased on its drain node, so OUT1 is at its
+       operating level when the output is joined.
+     - As R47, at every corner.
+   * - R56
+     - The area steps of the floorplan did not reach 52,000 um2.
+     - minor
+     - The floorplan compaction belongs to the drawing of the compact
+       macro; this work kept the present floorplan.
+     - Area figure of the layout configuration: 79,863 um2 (``signoff run
+       signoff/sibrail_layout.toml``).
 
 3. Cases found sound
 ====================

@@ -721,7 +721,7 @@ gain, whatever the iteration limit or the order of its gains, and its retry
 then solves the point by Newton, so signoff keeps its note for that bench.
 
 3.10 A wake-up time from integration ringing
--------------------------------------------
+--------------------------------------------
 
 With the drain-steering release (2.11) the wake-up bench gave 16.5 us at
 ff_cold on the schematic. The supply current rang by about 50 uA, edge to
