@@ -514,6 +514,13 @@ The small switch (W=8 a side) with Rz at L=36 then left the ratio at
 ss_hot, 3.0 V, at 1.210, over the stretch limit, so Rz was shortened to
 L=31 (1.186).
 
+On the extraction of the drawn stage the departure is 48.7 to 77.4 mV over
+the five corners, and at most 83.7 mV with IBIAS at 1.6 and 2.4 uA at the
+fast corners and with either supply at tt, ss_cold and ff_hot (``signoff
+sim signoff/sibrail.toml wakeup``, with ``--at ibias=1.6e-6,2.4e-6`` and
+``--at vdd=3.0,5.5``). The planted fault ``one_edge_release``, the earlier
+stage in the schematic and the layout alike, gives 0.99 to 1.13 V.
+
 2.12 Top-source margin at fast and cold with IBIAS low
 ------------------------------------------------------
 
