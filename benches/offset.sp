@@ -25,10 +25,11 @@ rinn inns  inn 1k
 .nodeset v(out)={vdd/2} v(err)=0
 
 * Each level is an operating point from scratch. Where Newton lands off the
-* servo's hold (OUT more than 5 mV from VDD/2, the sign of a transient
-* fallback), the point is solved again with a servo gain of 3, 30 and 1 in
-* turn, which sends Newton along another path to the same point; the
-* measurement refuses a point still off by 10 mV.
+* servo's hold (OUT more than 5 mV from VDD/2), or on a point that is no DC
+* solution (the input resistors still carrying current, the sign of an
+* unsettled transient fallback), the point is solved again with a servo gain
+* of 3, 30 and 1 in turn, which sends Newton along another path to the same
+* point; the measurement refuses a point still off.
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -38,35 +39,35 @@ alter vcm dc = $&common
 alter eerr gain = 10
 op
 foreach gain 3 30 1
-  if abs(v(out) - v(mid)) > 5e-3
+  if abs(v(out) - v(mid)) > 5e-3 | abs(v(inp) - v(inn) - v(err)) > 1e-4
     alter eerr gain = $gain
     op
   end
 end
-write op_low.raw v(inp) v(inn) v(out) v(mid)
+write op_low.raw v(inp) v(inn) v(out) v(mid) v(err)
 
 let common = supply/2
 alter vcm dc = $&common
 alter eerr gain = 10
 op
 foreach gain 3 30 1
-  if abs(v(out) - v(mid)) > 5e-3
+  if abs(v(out) - v(mid)) > 5e-3 | abs(v(inp) - v(inn) - v(err)) > 1e-4
     alter eerr gain = $gain
     op
   end
 end
-write op_mid.raw v(inp) v(inn) v(out) v(mid)
+write op_mid.raw v(inp) v(inn) v(out) v(mid) v(err)
 
 let common = supply - 0.3
 alter vcm dc = $&common
 alter eerr gain = 10
 op
 foreach gain 3 30 1
-  if abs(v(out) - v(mid)) > 5e-3
+  if abs(v(out) - v(mid)) > 5e-3 | abs(v(inp) - v(inn) - v(err)) > 1e-4
     alter eerr gain = $gain
     op
   end
 end
-write op_high.raw v(inp) v(inn) v(out) v(mid)
+write op_high.raw v(inp) v(inn) v(out) v(mid) v(err)
 .endc
 .end

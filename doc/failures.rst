@@ -753,6 +753,20 @@ figures before the step, and a run whose OUT does not follow the step within
 10 % gives no figure. The fault's runs then move OUT by 0.00002 mV and fail
 the row.
 
+3.12 An unsettled transient fallback read as an offset
+------------------------------------------------------
+
+With the ordered power-down logic (2.13), one of the 30 samples at ss_cold
+on the extraction found no operating point at VDD/2 by Newton, gmin or
+source stepping, and ngspice's transient fallback stopped at a point with
+OUT 3.4 mV from VDD/2, inside the retry's 5 mV, but with 84 mV still across
+the input resistors. It read as -118 mV of offset, and offset_mid as a
+sigma of 21.7 mV (``signoff sim signoff/sibrail.toml offset``). The offset
+deck now also retries a point whose input difference is not the servo's
+error, and the measurement refuses one that is off by more than 0.1 mV.
+The servo gain of 3 solves that sample by Newton at -2.80 mV, and the 150
+samples give offset_mid 1.58 mV at worst.
+
 4. Stretch rows
 ===============
 

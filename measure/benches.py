@@ -15,6 +15,7 @@ from .figures import departure, follows, loop_figures, max_error, wake_time, win
 from .raw import read_raw
 
 SERVO_LIMIT = 10e-3     # V, |v(out) - v(mid)| at an offset point
+DC_LIMIT    = 0.1e-3    # V, |v(inp) - v(inn) - v(err)| at an offset point
 EN_HIGH     = 0.5       # of max v(en), on window
 EN_LOW      = 0.1       # of max v(en), off window
 
@@ -82,11 +83,20 @@ def offset(rundir):
     figures = []
     for level in ("low", "mid", "high"):
         path = rundir / f"op_{level}.raw"
-        raw = read_raw(path, ["v(inp)", "v(inn)", "v(out)", "v(mid)"], "op")
+        raw = read_raw(path, ["v(inp)", "v(inn)", "v(out)", "v(mid)", "v(err)"], "op")
         drift = raw["v(out)"][0] - raw["v(mid)"][0]
         if abs(drift) > SERVO_LIMIT:
             raise MeasureError(
                 f"{path}: v(out) is {drift * 1e3:.4g} mV off v(mid), the servo did not hold the output")
+
+        # At a DC solution no current flows in the input resistors, so the
+        # inputs differ by exactly the servo's error. An unsettled transient
+        # fallback can hold OUT near VDD/2 and still break this.
+        unsettled = raw["v(inp)"][0] - raw["v(inn)"][0] - raw["v(err)"][0]
+        if abs(unsettled) > DC_LIMIT:
+            raise MeasureError(
+                f"{path}: the inputs differ by {unsettled * 1e3:.4g} mV more than the servo's error, "
+                "so the point is no DC solution")
         figures.append((f"vos_{level}_mv", (raw["v(inp)"][0] - raw["v(inn)"][0]) * 1e3))
     return figures
 

@@ -144,6 +144,11 @@ def test_ac_step_numbered_twice(run_copy, capsys):
     fails(capsys, "ac", run_copy, message="are the same step")
 
 
+def test_offset_refuses_a_point_off_dc(tmp_path, capsys):
+    unsettled = run_deck("offset_ops", tmp_path, replace=[("v = v(inp) - v(inn)", "v = v(inp) - v(inn) + 0.2m")])
+    fails(capsys, "offset", unsettled, message="no DC solution")
+
+
 def test_offset_servo_limit(tmp_path, capsys):
     inside = run_deck("offset_ops", tmp_path / "inside", replace=[("out mid dc 2m", "out mid dc 9m")])
     assert main(["offset", str(inside)]) == 0

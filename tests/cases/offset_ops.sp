@@ -10,6 +10,8 @@ vcommon cm  0   dc 0.3
 vmid    mid 0   dc 1.65
 vinn    inn cm  dc 0
 vinp    inp cm  dc -0.5m
+* the servo's error, which a DC solution puts across the inputs
+berr    err 0   v = v(inp) - v(inn)
 
 * ---------------------------------------------------------------- output
 * held 2 mV above mid, inside the 10 mV servo limit
@@ -20,16 +22,16 @@ rload   out 0   10k
 set num_threads=1
 
 op
-write op_low.raw v(inp) v(inn) v(out) v(mid)
+write op_low.raw v(inp) v(inn) v(out) v(mid) v(err)
 
 alter vcommon dc = 1.65
 alter vinp dc = 0.25m
 op
-write op_mid.raw v(inp) v(inn) v(out) v(mid)
+write op_mid.raw v(inp) v(inn) v(out) v(mid) v(err)
 
 alter vcommon dc = 3.0
 alter vinp dc = 1.5m
 op
-write op_high.raw v(inp) v(inn) v(out) v(mid)
+write op_high.raw v(inp) v(inn) v(out) v(mid) v(err)
 .endc
 .end
