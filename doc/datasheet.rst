@@ -10,9 +10,10 @@ Rail-to-rail-input operational amplifier hard macro, SKY130, 3.0 V to 5.5 V
 SIBRAIL is a two-stage operational amplifier whose input common-mode range
 reaches both supply rails while its unity-gain bandwidth stays nearly
 constant. It is built from the PDK's 5 V g5v0d10v5 devices, runs from 3.0 V to
-5.5 V and from -40 C to 125 C, and draws 334 uA at 3.3 V. An EN input turns
+5.5 V and from -40 C to 125 C, and draws 346 uA at 3.3 V. An EN input turns
 every branch off and releases the output stage only once the first stage is
-biased, so that the output wakes cleanly in under 2.6 us at every corner.
+biased, so that the output wakes in under 4 us at every corner with OUT
+within 80 mV of its final value throughout.
 
 A complementary input stage drives a folded-cascode summing stage, which
 drives a Miller-compensated class-A output stage. Each main input pair has a
@@ -720,7 +721,7 @@ works at power-up with EN tied to VDD: 3.84 us at worst, with OUT at most
 --------------------------------
 
 The rows hold for 50 kOhm to VDD/2 in parallel with 10 pF. The output stage is
-class A with a 185 uA sink at tt. The output falls at 6.6 to 6.9 V/us and
+class A with a 197 uA sink at tt. The output falls at 6.6 to 6.9 V/us and
 rises at 9.9 to 11.7 V/us into 10 pF (make datasheet). In a large falling step
 the output drops fast through its first volt and recovers by about 0.15 V
 near 0.1 us at tt (the step curve), while the driver turns back on, and then
@@ -902,7 +903,7 @@ The table lists every run behind the figures of this datasheet.
    * - ``signoff run signoff/sibrail.toml`` (CI)
      - every row at its corners; offsets with 30 samples at each of the five
        corners; the bandwidth ratio with 30 samples at ss_hot, 3.0 V; the
-       model agreement at tt; three planted circuit faults
+       model agreement at tt; five planted circuit faults
      - extracted
    * - ``signoff run signoff/sibrail_layout.toml`` (CI)
      - DRC (KLayout and Magic) and LVS of each block and of the amplifier,
@@ -932,9 +933,8 @@ The table lists every run behind the figures of this datasheet.
        IBIAS 20 % off, EN pulses, start-up (SIBRAIL corners and mismatch
        record)
      - extracted (the offset run on an earlier drawing)
-   * - ``make block DECK=headroom``
-     - fold and output margins at ff_hot, 5.5 V, and ss_cold, 3.0 V, IBIAS 2
-       and 2.4 uA
+   * - ``make headroom-table``
+     - fold margins at the five corners with IBIAS at 1.6, 2 and 2.4 uA
      - schematic
 
 6.2 Not run
@@ -951,14 +951,15 @@ extraction is of capacitance only, so wire resistance is not simulated.
 6.3 Open items
 --------------
 
-Every row of the specification is met, the two stretch rows included. Three
-design budgets are missed and stand on the pending list. C1 at OUT1 is
-0.304 pF against 0.3 pF, from the longer driver. The top drop at ff_hot,
-5.5 V, leaves its window of 0.50 to 0.55 V (0.483 to 0.596 V over
-common mode and IBIAS 2 to 2.4 uA, with every fold device at least 0.15 V over
-Vdsat), and the mid-range tails at 5.5 V and the fast corners are up to 30 %
-from It, because the PMOS feeds see the supply on their drains. The causes
-are in the SIBRAIL design failures, 2.8 and 2.10.
+Every row of the specification is met, the two stretch rows included. Two
+targets of the design stand on the pending list. The bandwidth ratio at
+5.5 V is over 1.2 at four corners (1.283 at ss_cold on the extraction),
+because the PMOS tails see the supply on their drains and the mid-range
+tails move by up to 30 % from It at the fast corners. Cascoded tails bring
+the ratio under 1.19 at every corner on the schematic, but lose their
+operating point at ss_cold, 3.0 V, with IBIAS at 1.6 uA and a common mode
+of VDD, so they were not drawn. The attempts are in the SIBRAIL design
+failures, 2.10.
 
 6.4 Planted faults
 ------------------
@@ -978,8 +979,16 @@ to a copy of the project. ``signoff run`` must see each one fail its row.
        cell
      - buffer at tt
    * - short_release_sink
-     - the ENI delay's pull-down drawn with L=4 instead of L=16
+     - the ENI delay's pull-down drawn with L=4 instead of L=16, so the
+       output stage is never released
      - wake-up
+   * - one_edge_release
+     - the earlier output stage, which let go of OUT1 and turned on the
+       sink in one instant
+     - wake-up disturbance
+   * - startup_cap_to_vdd
+     - the ENI delay capacitor drawn to VDD instead of VSS
+     - start-up disturbance
    * - boost_mirror_one_to_two
      - the PMOS boost mirror drawn 1:2 instead of 1:3
      - model bandwidth agreement

@@ -462,7 +462,8 @@ schematic, It = 8 uA):
 In attempt 8 the tails are 7.56 and 7.64 uA at tt, 3.3 V, and 6.15 and 6.02
 uA (against 6.4 uA) and 9.41 and 8.82 uA (against 9.6 uA) at ss_hot, 3.0 V,
 with IBIAS at 1.6 and 2.4 uA. None of the three is kept, so the circuit
-stays at attempt 5 and the ratio at 5.5 V stays a miss at 1.2651 (ss_cold).
+stays at attempt 5 and the ratio at 5.5 V stays a miss at 1.2651 (ss_cold,
+schematic), 1.283 on the extraction, on the pending list.
 A further attempt needs the PMOS cascodes to keep a DC solution at a common
 mode of VDD, at ss_cold, 3.0 V, with IBIAS at 1.6 uA.
 

@@ -16,7 +16,7 @@
 .subckt sibrail_output OUT1 OUT VBN ENI VDD VSS
 
 * ---------------------------------------------------------------- driver
-* L=0.9 with the 185 uA sink keeps OUT1 at least 0.9 V below VDD with OUT at
+* L=0.9 with the 197 uA sink keeps OUT1 at least 0.9 V below VDD with OUT at
 * 0.5 V at ff_hot, 5.5 V, where the load returns 45 uA, so the OUT1 cascode
 * stays saturated. Near 1.4 mS and C1 near 0.29 pF at tt, five W=20 units.
 xpda D    OUT1 VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.9 ad=5.8   as=5.8   pd=40.58 ps=40.58
@@ -26,7 +26,7 @@ xpdd D    OUT1 VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.9 ad=5.8   as=5.
 xpde D    OUT1 VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.9 ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- sink
-* 185 uA at tt from five W=20 units. No switch: VBN is at VSS while disabled.
+* 197 uA at tt from five W=20 units. No switch: VBN is at VSS while disabled.
 xnsa D    VBN  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
 xnsb D    VBN  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
 xnsc D    VBN  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58

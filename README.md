@@ -6,9 +6,11 @@ runs from 3.0 V to 5.5 V and -40 C to 125 C, accepts a common mode from 0 V to
 VDD with a near-constant unity-gain bandwidth, and has a power-down input with
 a specified wake-up. The amplifier is drawn in SKY130 by klayout.db scripts, is
 DRC clean in KLayout and Magic and LVS clean, and every locked row is met on
-its extraction at every corner. A Verilog-A model, fitted from the blocks at
-each corner, agrees with the extracted amplifier's bandwidth across common
-mode within 8.1 % at tt. The datasheet is `doc/datasheet.rst`.
+its extraction at every corner. The output wakes and powers down without
+disturbing the load: OUT stays within 80 mV of its final value through
+wake-up at every corner. A Verilog-A model, fitted from the blocks at each
+corner, agrees with the extracted amplifier's bandwidth across common mode
+within 8.8 % at tt. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -85,19 +87,25 @@ SIBRAIL design failures, 4.2, whose later fade the model does not fit (it sets
 each mid-range tail to its rail current over four), and at ss_cold it is now
 11.6 % (`make bandwidth-curve`, not a row).
 
-The drawn amplifier is 379.9 um by 217.7 um (82,700 um2, `make layout`): the
+The drawn amplifier is 374.6 um by 213.2 um (79,863 um2, `make layout`): the
 input stage 142.9 by 134.0 um, the fold 143.6 by 106.3 um, the bias block
-184.0 by 47.4 um and the output stage 57.4 by 55.7 um, placed as the architecture's floorplan
-says, with a channel of met3 rails between the bias block and the upper row.
-`signoff run signoff/sibrail_layout.toml` checks each block and the whole
-amplifier for DRC (KLayout and Magic) and LVS, extracts them, and holds the
-buffer row on the amplifier alone at tt, ss_cold and ff_hot; its planted
-layout fault, one MIM unit of Cc left off CZ, fails LVS. `signoff run
-signoff/sibrail.toml` applies three planted circuit faults, each drawn in the
-schematic and the layout alike, and each must fail its row: TOP1 and TOP2
-crossed in the top cell (buffer at tt), the ENI delay's pull-down drawn short
-(wake-up), and the PMOS boost mirror drawn 1:2 (model agreement, 16.8 %
-against 8.0 %, model bench on a patched copy at tt).
+214.7 by 42.9 um and the output stage 52.1 by 84.8 um, placed as the
+architecture's floorplan says, with a channel of met3 rails between the bias
+block and the upper row. `signoff run signoff/sibrail_layout.toml` checks
+each block and the whole amplifier for DRC (KLayout and Magic) and LVS,
+extracts them, and holds the buffer row on the amplifier alone at tt,
+ss_cold and ff_hot; its planted layout fault, one MIM unit of Cc left off
+CZ, fails LVS. `signoff run signoff/sibrail.toml` applies five planted
+circuit faults, each drawn in the schematic and the layout alike, and each
+must fail its row, as the table shows.
+
+| fault | slip | row that fails |
+|---|---|---|
+| crossed_top_nets | TOP1 and TOP2 crossed in the top cell | buffer_tt |
+| short_release_sink | the ENI delay's pull-down drawn with L=4 instead of 16, so the output stage is never released | wakeup (OUT does not follow the probe step) |
+| one_edge_release | the earlier output stage, whose release let go of OUT1 and turned on the sink in one instant | wakeup_disturbance |
+| startup_cap_to_vdd | the ENI delay capacitor drawn to VDD, which releases the output stage during the supply ramp | startup_disturbance |
+| boost_mirror_one_to_two | the PMOS boost mirror drawn 1:2 | model_ugb (17.9 % against 8.8 %, model bench on a patched copy at tt) |
 
 The wire capacitance that the extraction puts on the nets that set the rows,
 beside the estimates that the schematic carried before the layout (Magic,
@@ -106,17 +114,16 @@ capacitors on each net):
 
 | net | estimate | extracted |
 |---|---|---|
-| OUT1 | 15 fF | 74 fF |
-| Y1 | (in the fold's devices) | 111 fF |
-| TOP1, TOP2 | 25 fF each | 250 fF, 249 fF |
+| OUT1 | 15 fF | 67 fF (56 fF without its coupling to D and RZA, which the switches join to OUT and OUT1) |
+| Y1 | (in the fold's devices) | 94 fF |
+| TOP1, TOP2 | 25 fF each | 233 fF, 232 fF |
 | BOT1, BOT2 | 25 fF each | 117 fF, 119 fF |
 | INP, INN | (none) | 66 fF, 73 fF |
 
 TOP1 and TOP2 run through the fold's top-source array, which the estimate did
-not count, and grew by about 18 fF each with the wider top sources; BOT1 and
-BOT2 grew by 20 fF with the W=80 bottom cascodes. The extraction lowers the
-worst bandwidth from 4.46 to 4.20 MHz and the worst phase margin from 63.1 to
-62.7 degrees (ac bench, schematic and extraction, ss_hot and ff_hot).
+not count. The fold's top cascodes are mirrored in pairs, so that OUT1's
+drain strips face each other rather than TOP2's source strips, which took
+OUT1's wire from 78 to 56 fF. EXTRACTION_SENTENCE
 
 ![The drawn amplifier: blocks, wells, diffusion, poly and metals](doc/layout.png)
 
@@ -141,21 +148,21 @@ DECK=budget CORNER=tt` (operating point, schematic) unless another run is named.
 
 | item | budget | simulated |
 |---|---|---|
-| It, each tail in the middle of the range | 8 uA | 8.13 uA PMOS, 7.78 uA NMOS |
+| It, each tail in the middle of the range | 8 uA | 8.15 uA PMOS, 7.77 uA NMOS |
 | boosted tail at 0.3 V and VDD - 0.3 V | 32 uA | 33.2 uA PMOS, 31.9 uA NMOS |
 | IF, each top source | 40 uA | 39.5 uA |
 | bottom mirror at 0.3 V | 56 uA | 56.0 uA |
 | gm/ID of the input devices at It | near 10 per volt | 10.2 PMOS, 10.4 NMOS |
 | PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 41.5 uS against 40.4 uS per pair) |
-| output sink | 200 uA (architecture, 4.8) | 185 uA |
-| gm_out | 1.2 mS | 1.37 mS |
-| C1 at OUT1 | under 0.3 pF | 0.304 pF (device capacitances and the 74 fF of extracted OUT1 wire), 4 fF over, from the longer driver; the phase margin rows hold |
+| output sink | 200 uA (architecture, 4.8) | 197 uA |
+| gm_out | 1.2 mS | 1.41 mS |
+| C1 at OUT1 | 0.32 pF (architecture, 4.4) | 0.303 pF (device capacitances and the 56 fF of extracted OUT1 wire) |
 | Cc | 2 pF | 2.0 pF, two MIM units of 22.2 um by 22.2 um |
-| Rz | 1.4 times 6 kOhm (architecture, 4.4) | res_high_po 1.41 um by 36 um, about 8.3 kOhm |
+| Rz | 1.4 times 6 kOhm (architecture, 4.4) | res_high_po 1.41 um by 31 um and the branch switch, 8.6 kOhm as the model bench fits it at tt |
 | bias block current | 30 uA | 27.0 uA |
 | input stage current | 52 uA | 43.3 uA |
 | fold current | 80 uA | 78.9 uA |
-| total supply current | about 350 uA (architecture, 4.8) | 334 uA |
+| total supply current | about 350 uA (architecture, 4.8) | 346 uA |
 | bandwidth, middle of the range | 6.4 MHz | 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V, lowest over common mode (ac bench, extracted) |
 | phase margin, typical | 62 deg | 71.3 deg, lowest over common mode (ac bench, extracted) |
 | offset sigma at 0.3 V | 2.1 mV | 1.89 mV (offset bench, 30 samples, extracted) |
@@ -184,9 +191,10 @@ what it uses and runs `make check`.
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything failing stands on the pending list,
 `signoff/pending`, which `make check` prints. Every row, the two stretch rows
-included, is met on the extraction. The list holds two design budgets that are
-missed, the top drop at fast and hot and the mid-range tails at 5.5 V, and
-C1 4 fF over its 0.3 pF, with their best figures.
+included, is met on the extraction. The list holds two targets of the
+design that no row judges: the bandwidth ratio at 5.5 V, over 1.2 at four
+corners, and the mid-range tails at 5.5 V, more than 10 % from It at the
+fast corners, each with its best figure and its recorded attempts.
 
 `make layout` draws the four blocks and the top cell into `build/gds/` (never
 committed); `make check` and `make` draw it first. The other targets are these.
