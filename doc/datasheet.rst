@@ -244,93 +244,93 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - worst corner
      - netlist
    * - supply current, enabled, 3.0 V
-     - 331.9 uA
-     - 346.3 uA
+     - 344.6 uA
+     - 359.8 uA
      - ff_cold at 3.0 V
      - extracted
    * - supply current, enabled, 3.3 V
-     - 333.8 uA
-     - 348.2 uA
+     - 345.8 uA
+     - 361.1 uA
      - ff_cold at 3.3 V
      - extracted
    * - supply current, enabled, 4.0 V
-     - 337.1 uA
-     - 351.6 uA
+     - 348.1 uA
+     - 363.6 uA
      - ff_cold at 4.0 V
      - extracted
    * - supply current, enabled, 5.0 V
-     - 342.5 uA
-     - 357.3 uA
+     - 352.8 uA
+     - 368.7 uA
      - ff_cold at 5.0 V
      - extracted
    * - supply current, enabled, 5.5 V
-     - 348.2 uA
-     - 363.1 uA
+     - 358.4 uA
+     - 374.6 uA
      - ff_cold
      - extracted
    * - supply current, EN low, 3.0 V to 5.5 V
-     - 0.0060 uA
-     - 0.018 uA
+     - 0.015 uA
+     - 0.042 uA
      - ff_hot at 5.5 V
      - extracted
    * - open-loop DC gain, worst common mode
-     - 101.9 dB
-     - 98.6 dB
+     - 102.3 dB
+     - 99.0 dB
      - ff_hot
      - extracted
    * - unity-gain bandwidth, worst common mode
-     - 5.99 MHz
-     - 4.20 MHz
+     - 6.12 MHz
+     - 4.35 MHz
      - ss_hot
      - extracted
    * - phase margin, worst common mode
-     - 71.4 deg
-     - 62.7 deg
+     - 71.9 deg
+     - 62.1 deg
      - ff_hot
      - extracted
    * - gain margin, worst common mode
-     - 18.3 dB
-     - 15.6 dB
+     - 17.0 dB
+     - 14.0 dB
      - ss_cold
      - extracted
    * - output high, VDD - VOH
-     - 29.3 mV
-     - 41.6 mV
+     - 33.2 mV
+     - 47.2 mV
      - ss_hot
      - extracted
    * - output low, VOL
-     - 23.1 mV
-     - 48.2 mV
+     - 23.0 mV
+     - 47.7 mV
      - ff_hot
      - extracted
    * - slew rate, rising
      - 11.7 V/us
-     - 9.9 V/us
+     - 10.0 V/us
      - ff_hot
      - extracted
    * - slew rate, falling
      - 6.9 V/us
-     - 6.6 V/us
+     - 6.7 V/us
      - ss_cold
      - extracted
    * - full-power bandwidth
-     - 675 kHz
-     - 571 kHz
+     - 678 kHz
+     - 580 kHz
      - ff_hot
      - extracted
    * - systematic offset at VDD/2, no mismatch
-     - -0.18 mV
-     - -0.64 mV
+     - -0.17 mV
+     - -0.61 mV
      - ff_hot
      - extracted
    * - offset sigma at VDD/2, 300 samples
-     - 1.77 mV
+     - 1.72 mV
      - (tt only)
      -
      - extracted
    * - CMRR, DC
-     - 98.6 dB
-     - 84.9 dB
+     - 99.1 dB
+     - 85.3 dB
      - ff_cold
      - extracted
    * - CMRR, 100 kHz
@@ -339,23 +339,23 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - ss_hot
      - extracted
    * - PSRR from VDD, DC
-     - 75.1 dB
-     - 72.0 dB
+     - 75.5 dB
+     - 72.5 dB
      - ss_cold
      - extracted
    * - PSRR from VDD, 100 kHz
-     - 35.3 dB
-     - 32.7 dB
+     - 35.2 dB
+     - 32.5 dB
      - ss_hot
      - extracted
    * - PSRR from VSS, DC
-     - 75.8 dB
-     - 72.3 dB
+     - 76.2 dB
+     - 72.8 dB
      - ss_cold
      - extracted
    * - PSRR from VSS, 100 kHz
-     - 61.0 dB
-     - 59.4 dB
+     - 58.4 dB
+     - 56.5 dB
      - ss_hot
      - extracted
    * - input noise density, 1 kHz (estimate)
@@ -369,28 +369,28 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - ss_hot
      - schematic
    * - EN threshold, rising, 3.0 V
-     - 1.42 V
-     - 1.50 V
-     - ff_hot
+     - 1.35 V
+     - 1.44 V
+     - ss_hot
      - extracted
    * - EN threshold, falling, 3.0 V
-     - 1.41 V
-     - 1.38 V
+     - 1.35 V
+     - 1.32 V
      - ff_cold
      - extracted
    * - EN threshold, rising, 5.5 V
-     - 2.14 V
-     - 2.30 V
+     - 1.33 V
+     - 1.45 V
      - ss_hot
      - extracted
    * - EN threshold, falling, 5.5 V
-     - 2.13 V
-     - 1.94 V
+     - 1.30 V
+     - 1.23 V
      - ff_cold
      - extracted
    * - wake-up to 0.1 %
-     - 2.22 us
-     - 2.58 us
+     - 2.98 us
+     - 3.94 us
      - ff_hot
      - extracted
    * - common-mode input range
@@ -399,7 +399,7 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - every corner
      - extracted
    * - area
-     - 82,700 um2
+     - 79,863 um2
      -
      -
      - drawn
@@ -410,10 +410,9 @@ phase-margin rows at each step. The noise estimate comes from ``.noise`` on
 the schematic, because the extraction adds only capacitance. Each run of the
 noise deck also simulates a lone res_high_po of the Rz size and prints its
 noise over 4kTR, which is 1.000 at every corner, so the poly resistors make
-their thermal noise. Four devices that are fully on (the output stage's sink
-switches xnea to xnec, and xien_n and xcmp3_n in the bias block) get negative
-thermal noise from the PDK's model. They remove at most 0.003 ppm of the
-output noise power, so the estimate stands.
+their thermal noise. Some devices that are fully on, such as switches and logic
+in the bias block, get negative thermal noise from the PDK's model. They
+remove at most 0.005 ppm of the output noise power, so the estimate stands.
 
 Supply rejection is the open-loop differential gain over the gain from a
 supply pin to OUT, with the inputs held at VDD/2 by the ac bench's servo. The
@@ -426,17 +425,17 @@ table gives both at tt (``make datasheet-curves``, rejection deck).
      - PSRR from VDD
      - PSRR from VSS
    * - 1 Hz
-     - 75.1 dB
-     - 75.8 dB
+     - 75.5 dB
+     - 76.2 dB
    * - 1 kHz
-     - 72.2 dB
-     - 75.8 dB
+     - 72.3 dB
+     - 76.2 dB
    * - 10 kHz
-     - 55.3 dB
-     - 74.7 dB
+     - 55.1 dB
+     - 74.2 dB
    * - 100 kHz
-     - 35.3 dB
-     - 61.0 dB
+     - 35.2 dB
+     - 58.4 dB
 
 The rejection of VDD falls as the bandwidth over frequency from about 1 kHz,
 and follows the open-loop gain from there (the rejection curve). Above the
@@ -463,25 +462,25 @@ settles, and is the larger of the rising and falling steps.
      - phase margin, ff_hot 5.5 V
      - overshoot, ff_hot 5.5 V
    * - 10 pF
-     - 75.9 deg
-     - 1.7 %
-     - 68.2 deg
-     - 8.7 %
+     - 76.4 deg
+     - 1.1 %
+     - 67.6 deg
+     - 9.1 %
    * - 22 pF
-     - 60.9 deg
-     - 14.7 %
-     - 53.6 deg
-     - 22.4 %
+     - 61.2 deg
+     - 14.4 %
+     - 53.2 deg
+     - 22.9 %
    * - 47 pF
-     - 45.1 deg
-     - 29.1 %
-     - 38.4 deg
-     - 37.8 %
+     - 45.5 deg
+     - 28.4 %
+     - 38.1 deg
+     - 38.1 %
    * - 100 pF
-     - 32.0 deg
-     - 43.2 %
-     - 26.3 deg
-     - 51.7 %
+     - 32.4 deg
+     - 42.3 %
+     - 26.1 deg
+     - 51.8 %
 
 The largest load for a given phase margin is interpolated between the loads
 on either side, with the margin linear in the logarithm of the load.
@@ -493,14 +492,14 @@ on either side, with the margin linear in the logarithm of the load.
      - tt, 3.3 V
      - ff_hot, 5.5 V
    * - 45 deg
-     - 47.2 pF
-     - 33.8 pF
+     - 48.3 pF
+     - 33.2 pF
    * - 55 deg
-     - 29.1 pF
-     - 20.4 pF
+     - 29.7 pF
+     - 19.9 pF
 
-A load of up to 20 pF therefore keeps the 55 degrees of the specification at
-both corners, and one of up to 33 pF keeps 45 degrees.
+A load of up to 19.9 pF therefore keeps the 55 degrees of the specification
+at both corners, and one of up to 33 pF keeps 45 degrees.
 
 In a unity-gain buffer, OUT sits at the input common mode, and the load
 draws its current from the output stage. The table gives the open-loop phase
@@ -516,18 +515,17 @@ ff_hot, 5.5 V, where the margin is least, with the rated load and IBIAS at
      - OUT at VDD/2
      - OUT at VDD - 0.5 V
    * - 2.0 uA
-     - 65.2 deg
-     - 68.2 deg
-     - 64.7 deg
+     - 65.0 deg
+     - 67.6 deg
+     - 64.1 deg
    * - 1.6 uA
-     - 60.6 deg
-     - 66.0 deg
-     - 62.5 deg
+     - 60.5 deg
+     - 65.5 deg
+     - 61.9 deg
 
-At the ends of the output range the margin is 3.0 to 5.4 degrees under that
+At the ends of the output range the margin is 2.6 to 5.0 degrees under that
 with OUT at VDD/2, because the load current and the output level move the
-output stage's operating point. On the schematic (``make datasheet-curves
-SCHEMATIC=1``) the same case gives 64.5 and 59.8 degrees with OUT at 0.5 V.
+output stage's operating point.
 
 3.4 Model against transistors
 -----------------------------
@@ -721,13 +719,13 @@ works at power-up with EN tied to VDD: 3.84 us at worst, with OUT at most
 --------------------------------
 
 The rows hold for 50 kOhm to VDD/2 in parallel with 10 pF. The output stage is
-class A with a 197 uA sink at tt. The output falls at 6.6 to 6.9 V/us and
-rises at 9.9 to 11.7 V/us into 10 pF (make datasheet). In a large falling step
+class A with a 197 uA sink at tt. The output falls at 6.7 to 6.9 V/us and
+rises at 10.0 to 11.7 V/us into 10 pF (make datasheet). In a large falling step
 the output drops fast through its first volt and recovers by about 0.15 V
 near 0.1 us at tt (the step curve), while the driver turns back on, and then
 slews. A load resistance under 50 kOhm raises VOL, since the sink must carry
 the load current at VOL. A larger capacitive load lowers the phase margin,
-which is 62.7 degrees at worst with 10 pF. A load of more than 20 pF takes
+which is 62.1 degrees at worst with 10 pF. A load of more than 19.9 pF takes
 the margin under 55 degrees at ff_hot, and one of more than 33 pF under
 45 degrees (section 3.3).
 
@@ -738,19 +736,22 @@ Every current of the amplifier is a copy of IBIAS, so bandwidth, slew rate
 and supply current scale with it. The amplifier was run with IBIAS 20 % off
 (1.6 uA and 2.4 uA) at ss_hot, 3.0 V, and ff_hot, 5.5 V, on the extraction,
 and every row held (SIBRAIL corners and mismatch record, section 2.2). The
-lowest figure was the phase margin at ff_hot with 1.6 uA, 60.0 degrees, and
-59.3 degrees over 10 mismatch samples, which is a row of the sign-off. The
-open-loop gain stays at least 97.0 dB. The source must be a current
+lowest figure was the phase margin at ff_hot with 1.6 uA. Over 10 mismatch
+samples it is 58.8 degrees on the present extraction, which is a row of the
+sign-off (``signoff sim signoff/sibrail.toml ac``). The source must be a current
 source into IBIAS, since the pin is a diode-connected NMOS to VSS.
 
 5.4 The EN input
 ----------------
 
-SIBRAIL contains no logic. EN is a CMOS-level input to two inverters in the
-bias block, whose threshold is 1.42 V at 3.0 V and 2.14 V at 5.5 V at tt, and
-1.38 V to 2.30 V over the corners (section 3.3). The measured gap between the
-rising and falling thresholds, under 25 mV, comes from the ramp's movement
-during the wake-up delay, so the input has no hysteresis to speak of. Because
+SIBRAIL contains no logic. EN is a CMOS-level input to an inverter and to
+the NOR gate that releases the bias switches, in the bias block. The
+supply current turns on and off at 1.35 V at 3.0 V and 1.33 V at 5.5 V at
+tt, and at 1.23 V to 1.45 V over the corners and both supplies (section
+3.3), so EN can be driven from lower-voltage logic. The measured gap between
+the rising and falling thresholds, under 25 mV, comes from the ramp's
+movement during the wake-up delay, so the input has no hysteresis to speak
+of. Because
 there is no logic, no logic testbench, reset test or OpenROAD flow applies to
 the macro. EN should be driven to a rail, because a floating EN may leave the
 bias half on.

@@ -41,6 +41,7 @@ LEVELS      = ("low", "mid", "high")
 
 SUPPLY_ON   = (10e-6, 19e-6)
 SUPPLY_OFF  = (30e-6, 40e-6)
+WAKEUP_PROBE = 25e-6       # s, the wake-up deck's input step
 
 AC_FILE     = re.compile(r"ac_(\d+)\.raw")
 BUFFER_FILE = re.compile(r"buffer_margin_(\d+)\.raw")
@@ -858,7 +859,7 @@ def _measure(bench, rundir, temp):
     if bench == "supply":
         return dict(benches.supply(rundir, SUPPLY_ON, SUPPLY_OFF))
     if bench == "wakeup":
-        return dict(benches.wakeup(rundir))
+        return dict(benches.wakeup(rundir, probe=WAKEUP_PROBE))
     if bench == "offset":
         return dict(benches.offset(rundir))
     if bench == "noise":
