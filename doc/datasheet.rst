@@ -151,72 +151,80 @@ corner and are held as a sigma.
      - worst
    * - unity-gain bandwidth, worst common mode
      - at least 3 MHz
-     - 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V
-     - 4.20 MHz, ss_hot 3.0 V
+     - 6.14 MHz at 3.0 V, 5.80 MHz at 5.5 V
+     - 4.35 MHz, ss_hot 3.0 V
    * - bandwidth ratio, 3.0 V
      - at most 1.4
-     - 1.071
-     - 1.168, ss_hot
+     - 1.074
+     - 1.187, ss_hot
    * - phase margin, worst common mode
      - at least 55 deg
-     - 71.5 deg at 3.0 V, 71.3 deg at 5.5 V
-     - 62.7 deg, ff_hot 5.5 V
+     - 72.3 deg at 3.0 V, 70.1 deg at 5.5 V
+     - 62.1 deg, ff_hot 5.5 V
    * - offset sigma at 0.3 V
      - at most 3 mV
-     - 1.89 mV
-     - 1.92 mV, ss_cold
+     - 1.74 mV
+     - 1.81 mV, ss_cold
    * - offset sigma at VDD/2
      - at most 3 mV
-     - 1.73 mV
-     - 1.80 mV, ss_hot
+     - 1.56 mV
+     - 1.58 mV, ss_cold
    * - offset sigma at VDD - 0.3 V
      - at most 3 mV
-     - 1.81 mV
-     - 1.97 mV, ss_hot
+     - 1.78 mV
+     - 1.87 mV, ss_hot
    * - wake-up to 0.1 %
      - at most 10 us
-     - 2.22 us
-     - 2.58 us, ff_hot
+     - 2.98 us
+     - 3.94 us, ff_hot
    * - supply current, 3.3 V, 27 C
      - at most 400 uA
-     - 334 uA
+     - 346 uA
      - (tt only)
    * - power-down current, 5.5 V, 125 C
      - at most 1 uA
-     - 0.012 uA
-     - 0.018 uA, ff_hot
+     - 0.025 uA
+     - 0.042 uA, ff
    * - buffer error, 0.5 V to VDD - 0.5 V
      - at most 5 mV
-     - 0.41 mV
-     - 1.16 mV, ff_hot
+     - 0.40 mV
+     - 1.13 mV, ff_hot
    * - bandwidth ratio, 30 samples (own row)
      - at most 1.4
      - (ss_hot only)
-     - 1.236, ss_hot 3.0 V
+     - 1.254, ss_hot 3.0 V
    * - phase margin, IBIAS 1.6 uA, 10 samples (own row)
      - at least 55 deg
      - (ff_hot only)
-     - 59.3 deg, ff_hot 5.5 V
+     - 58.8 deg, ff_hot 5.5 V
    * - bandwidth, IBIAS 1.6 uA (own row)
      - at least 3 MHz
      - (ss_hot only)
-     - 3.68 MHz, ss_hot 3.0 V
+     - 3.79 MHz, ss_hot 3.0 V
+   * - OUT departure through wake-up (own row)
+     - at most 100 mV
+     - 49.0 mV
+     - 77.4 mV, ff_hot
    * - start-up from a VDD ramp (own row)
      - at most 10 us
-     - 2.13 us
-     - 2.46 us, ff_hot
+     - 2.92 us
+     - 3.84 us, ff_hot
+   * - OUT departure after the VDD ramp (own row)
+     - at most 250 mV
+     - 66.0 mV
+     - 144 mV, ff_hot
    * - model bandwidth agreement
      - at most 10 %
-     - 8.02 % (3.3 V)
+     - 8.82 % (3.3 V)
      - (tt only)
    * - open-loop gain (stretch)
      - at least 90 dB
-     - 100.9 dB at 3.0 V
-     - 97.8 dB, ff_hot 3.0 V
+     - 101.2 dB at 3.0 V
+     - 98.1 dB, ff_hot 3.0 V
    * - bandwidth ratio (stretch)
      - at most 1.2
-     - 1.071
-     - 1.168, ss_hot 3.0 V
+     - 1.074
+     - 1.187, ss_hot 3.0 V
 
 The figures come from ``signoff sim signoff/sibrail.toml ac offset wakeup
 supply buffer startup model`` on the extraction, the simulations of the

@@ -63,29 +63,31 @@ bench's figure.
 
 | row | limit | tt, schematic | tt, model | tt, extracted | worst, schematic | worst, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| ugb_min | at least 3 MHz | 6.21 MHz at 3.0 V, 6.07 MHz at 5.5 V | 5.85 MHz at 3.3 V | 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V | 4.35 MHz, ss_hot 3.0 V | 4.20 MHz, ss_hot 3.0 V |
-| ugb_ratio | at most 1.4 | 1.069 at 3.0 V | 1.055 at 3.3 V | 1.071 at 3.0 V | 1.173, ss_hot 3.0 V | 1.168, ss_hot 3.0 V |
-| phase_margin | at least 55 deg | 72.5 deg at 3.0 V, 72.6 deg at 5.5 V | 73.4 deg at 3.3 V | 71.5 deg at 3.0 V, 71.3 deg at 5.5 V | 63.7 deg, ff_hot 5.5 V | 62.7 deg, ff_hot 5.5 V |
-| offset_low, sigma of 30 | at most 3 mV | 2.39 mV | no mismatch (systematic -0.24 mV) | 1.89 mV | 2.47 mV, ss_cold | 1.92 mV, ss_cold |
-| offset_mid, sigma of 30 | at most 3 mV | 1.96 mV | no mismatch (systematic -0.18 mV) | 1.73 mV | 2.04 mV, ff_hot | 1.80 mV, ss_hot |
-| offset_high, sigma of 30 | at most 3 mV | 1.80 mV | no mismatch (systematic -0.12 mV) | 1.81 mV | 1.93 mV, ss_hot | 1.97 mV, ss_hot |
-| wakeup | at most 10 us | 2.13 us | 2.35 us | 2.22 us | 2.40 us, ff_hot | 2.58 us, ff_hot |
-| idd | at most 400 uA | 334 uA | 334 uA | 334 uA | (tt only) | (tt only) |
-| ipd, 5.5 V and 125 C | at most 1 uA | 0.012 uA | 0.0001 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.012 uA | 0.016 uA, ff | 0.018 uA, ff |
-| buffer_tt, buffer | at most 5 mV | 0.41 mV | 0.40 mV | 0.41 mV | 1.18 mV, ff_hot | 1.16 mV, ff_hot |
-| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.223, ss_hot 3.0 V | 1.236, ss_hot 3.0 V |
-| phase_margin_ibias_low (own), IBIAS 1.6 uA, 10 samples | at least 55 deg | (ff_hot only) | not run | (ff_hot only) | 60.7 deg, ff_hot 5.5 V | 59.3 deg, ff_hot 5.5 V |
-| ugb_min_ibias_low (own), IBIAS 1.6 uA | at least 3 MHz | (ss_hot only) | not run | (ss_hot only) | 3.81 MHz, ss_hot 3.0 V | 3.68 MHz, ss_hot 3.0 V |
-| startup (own) | at most 10 us | 2.11 us | not run | 2.13 us | 2.38 us, ff_hot | 2.46 us, ff_hot |
-| model_ugb | at most 10 % | not a schematic row | 8.02 % at 3.3 V, model against extraction | 8.02 % at 3.3 V | (tt only) | (tt only) |
-| aol_stretch (stretch) | at least 90 dB | 100.6 dB at 3.0 V | 105.0 dB at 3.3 V | 100.9 dB at 3.0 V | 97.6 dB, ff_hot 3.0 V | 97.8 dB, ff_hot 3.0 V |
-| ugb_ratio_stretch (stretch) | at most 1.2 | 1.069 | 1.055 at 3.3 V | 1.071 | 1.173, ss_hot 3.0 V | 1.168, ss_hot 3.0 V |
+| ugb_min | at least 3 MHz | 6.31 MHz at 3.0 V, 5.99 MHz at 5.5 V | 5.92 MHz at 3.3 V | 6.14 MHz at 3.0 V, 5.80 MHz at 5.5 V | 4.46 MHz, ss_hot 3.0 V | 4.35 MHz, ss_hot 3.0 V |
+| ugb_ratio | at most 1.4 | 1.071 at 3.0 V | 1.059 at 3.3 V | 1.074 at 3.0 V | 1.188, ss_hot 3.0 V | 1.187, ss_hot 3.0 V |
+| phase_margin | at least 55 deg | 73.0 deg at 3.0 V, 70.9 deg at 5.5 V | 74.6 deg at 3.3 V | 72.3 deg at 3.0 V, 70.1 deg at 5.5 V | 62.7 deg, ff_hot 5.5 V | 62.1 deg, ff_hot 5.5 V |
+| offset_low, sigma of 30 | at most 3 mV | 2.13 mV | no mismatch (systematic -0.23 mV) | 1.74 mV | 2.20 mV, ss_cold | 1.81 mV, ss_cold |
+| offset_mid, sigma of 30 | at most 3 mV | 2.16 mV | no mismatch (systematic -0.17 mV) | 1.56 mV | 2.22 mV, ss_hot | 1.58 mV, ss_cold |
+| offset_high, sigma of 30 | at most 3 mV | 2.32 mV | no mismatch (systematic -0.11 mV) | 1.78 mV | 2.50 mV, ss_hot | 1.87 mV, ss_hot |
+| wakeup | at most 10 us | 2.77 us | 3.49 us | 2.98 us | 3.70 us, ff_hot | 3.94 us, ff_hot |
+| idd | at most 400 uA | 346 uA | 346 uA | 346 uA | (tt only) | (tt only) |
+| ipd, 5.5 V and 125 C | at most 1 uA | 0.017 uA | 0.0002 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.025 uA | 0.049 uA, ff | 0.042 uA, ff |
+| buffer_tt, buffer | at most 5 mV | 0.40 mV | 0.39 mV | 0.40 mV | 1.15 mV, ff_hot | 1.13 mV, ff_hot |
+| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.227, ss_hot 3.0 V | 1.254, ss_hot 3.0 V |
+| phase_margin_ibias_low (own), IBIAS 1.6 uA, 10 samples | at least 55 deg | (ff_hot only) | not run | (ff_hot only) | 59.8 deg, ff_hot 5.5 V | 58.8 deg, ff_hot 5.5 V |
+| ugb_min_ibias_low (own), IBIAS 1.6 uA | at least 3 MHz | (ss_hot only) | not run | (ss_hot only) | 3.90 MHz, ss_hot 3.0 V | 3.79 MHz, ss_hot 3.0 V |
+| wakeup_disturbance (own) | at most 100 mV | 44.4 mV | not run | 49.0 mV | 56.0 mV, ff_hot | 77.4 mV, ff_hot |
+| startup (own) | at most 10 us | 2.74 us | not run | 2.92 us | 3.68 us, ff_hot | 3.84 us, ff_hot |
+| startup_disturbance (own) | at most 250 mV | 71.5 mV | not run | 66.0 mV | 143 mV, ff_hot | 144 mV, ff_hot |
+| model_ugb | at most 10 % | not a schematic row | 8.82 % at 3.3 V, model against extraction | 8.82 % at 3.3 V | (tt only) | (tt only) |
+| aol_stretch (stretch) | at least 90 dB | 100.9 dB at 3.0 V | 105.5 dB at 3.3 V | 101.2 dB at 3.0 V | 97.9 dB, ff_hot 3.0 V | 98.1 dB, ff_hot 3.0 V |
+| ugb_ratio_stretch (stretch) | at most 1.2 | 1.071 | 1.059 at 3.3 V | 1.074 | 1.188, ss_hot 3.0 V | 1.187, ss_hot 3.0 V |
 
-Every row is met on both netlists, the two stretch rows included. The model
-agreement error rose from 5.41 % to 8.02 % with the wider sense pairs of the
-SIBRAIL design failures, 4.2, whose later fade the model does not fit (it sets
-each mid-range tail to its rail current over four), and at ss_cold it is now
-11.6 % (`make bandwidth-curve`, not a row).
+Every row is met on both netlists, the two stretch rows included. The
+offsets are from the offset bench rerun with its DC check (SIBRAIL design
+failures, 3.12). The model's bandwidth error is 8.82 % at tt against 10 %.
+Most of it comes from the model's mid-range tails, which are set to the
+rail current over four rather than fitted (SIBRAIL design failures, 6.7).
 
 The drawn amplifier is 374.6 um by 213.2 um (79,863 um2, `make layout`): the
 input stage 142.9 by 134.0 um, the fold 143.6 by 106.3 um, the bias block
@@ -123,7 +125,9 @@ capacitors on each net):
 TOP1 and TOP2 run through the fold's top-source array, which the estimate did
 not count. The fold's top cascodes are mirrored in pairs, so that OUT1's
 drain strips face each other rather than TOP2's source strips, which took
-OUT1's wire from 78 to 56 fF. EXTRACTION_SENTENCE
+OUT1's wire from 78 to 56 fF. The extraction lowers the worst bandwidth from 4.46 to 4.35 MHz and the
+worst phase margin from 62.7 to 62.1 degrees (ac bench, schematic and
+extraction, ss_hot and ff_hot).
 
 ![The drawn amplifier: blocks, wells, diffusion, poly and metals](doc/layout.png)
 
@@ -163,11 +167,11 @@ DECK=budget CORNER=tt` (operating point, schematic) unless another run is named.
 | input stage current | 52 uA | 43.3 uA |
 | fold current | 80 uA | 78.9 uA |
 | total supply current | about 350 uA (architecture, 4.8) | 346 uA |
-| bandwidth, middle of the range | 6.4 MHz | 5.97 MHz at 3.0 V, 5.83 MHz at 5.5 V, lowest over common mode (ac bench, extracted) |
-| phase margin, typical | 62 deg | 71.3 deg, lowest over common mode (ac bench, extracted) |
-| offset sigma at 0.3 V | 2.1 mV | 1.89 mV (offset bench, 30 samples, extracted) |
-| wake-up | 5 us | 2.22 us (wakeup bench, extracted) |
-| power-down current, 5.5 V and 125 C | 0.3 uA | 0.012 uA (supply bench, extracted) |
+| bandwidth, middle of the range | 6.4 MHz | 6.14 MHz at 3.0 V, 5.80 MHz at 5.5 V, lowest over common mode (ac bench, extracted) |
+| phase margin, typical | 62 deg | 70.1 deg, lowest over common mode and supply (ac bench, extracted) |
+| offset sigma at 0.3 V | 2.1 mV | 1.74 mV (offset bench, 30 samples, extracted) |
+| wake-up | 5 us | 2.98 us, with OUT within 49 mV of its final value (wakeup bench, extracted) |
+| power-down current, 5.5 V and 125 C | 0.3 uA | 0.025 uA (supply bench, extracted) |
 
 ## 4 Set-up and use
 
