@@ -12,8 +12,11 @@ added one case about the wake-up measurement (R10). A review of the first
 circuit and of the layout plan added R11 to R19, whose runs are recorded in
 the SIBRAIL corners and mismatch record. A review of the signed-off drawn
 amplifier at the tolerances a user meets added R20 to R25, and a reading of
-the plan's answers added R37 and R38. Every finding below is
-covered by a specification row, a bench or a test, and the figures quoted are
+the plan's answers added R37 and R38. A review of the drawn amplifier at
+both supplies, through wake-up and under a peer's datasheet conditions added
+R46 to R53, and a reading of the plan's answers R54 to R56. Every finding
+below is covered by a specification row, a bench or a test, or stands on the
+pending list with its best figure (R46, R54), and the figures quoted are
 schematic figures from the run named beside them unless they are said to come
 from the extraction.
 
@@ -321,8 +324,14 @@ was built and the run that covers it.
      - The bandwidth ratio at 5.5 V, 1.195 at tt and 1.212 to 1.287 at the
        fast and slow corners (extraction), against at most 1.168 at 3.0 V.
      - serious
-     - TAILS_FIX
-     - TAILS_COVER
+     - None kept. Three attempts cascoded the PMOS tails and their
+       references (and then the NMOS ones) from a bias made inside the
+       input stage (failure note 2.10, attempts 6 to 8).
+     - Ac bench at 5.5 V on the extraction: 1.192 at tt, 1.211 to 1.283 at
+       the other corners, a miss on the pending list with its best figure.
+       Attempt 8 reached 1.188 on the schematic but lost its operating point
+       in the headroom deck at ss_cold, 3.0 V, IBIAS 1.6 uA. The ratio at
+       3.0 V stays met (1.187 at ss_hot on the extraction).
    * - R47
      - OUT dipped 0.79 to 0.83 V below its final value at the release,
        because ENI let go of OUT1 and turned on the sink in one instant.
@@ -341,21 +350,27 @@ was built and the run that covers it.
      - moderate
      - Phase margin and buffer overshoot against load capacitance in the
        datasheet, with the largest load for 45 and 55 deg.
-     - ``make datasheet-curves`` on the extraction (datasheet, 3.3 and 4).
+     - ``make datasheet-curves`` on the extraction: 55 deg up to 29.7 pF at
+       tt and 19.9 pF at ff_hot, 45 deg up to 48.3 and 33.2 pF (datasheet,
+       3.3 and 4).
    * - R49
      - The datasheet did not say why the rejection of VDD falls with
        frequency.
      - minor
      - Both rejections against frequency, with the reason: above the
        dominant pole Cc ties the driver's gate to OUT.
-     - ``make datasheet-curves`` on the extraction (datasheet, 3.3 and 4).
+     - ``make datasheet-curves`` on the extraction: from VDD 55.1 dB at
+       10 kHz and 35.2 dB at 100 kHz, from VSS 74.2 and 58.4 dB, at tt
+       (datasheet, 3.3 and 4).
    * - R50
      - The buffer-use phase margin at the ends of the output range was 3 to
        5 deg under the row's figure.
      - minor
      - The buffer-use margin with OUT at 0.5 V and VDD - 0.5 V at ff_hot,
        5.5 V, IBIAS 2 and 1.6 uA, in the datasheet.
-     - ``make datasheet-curves`` on the extraction (datasheet, 3.3).
+     - ``make datasheet-curves`` on the extraction: 65.0 and 64.1 deg at
+       2 uA, 60.5 and 61.9 deg at 1.6 uA, with OUT at 0.5 V and VDD - 0.5 V
+       (datasheet, 3.3).
    * - R51
      - The top-drop window and the 0.3 pF C1 budget could not hold as
        written.
@@ -365,8 +380,11 @@ was built and the run that covers it.
        wiring was redrawn (the fold's cascodes mirrored in pairs, the
        output stage's OUT1 drops shared), which took its extracted wire
        from 77.7 to 56.0 fF.
-     - ``make headroom-table``: HEADROOM_FIGURES. Budget deck at tt: C1
-       0.303 pF. Every phase-margin row met.
+     - ``make headroom-table`` at the five corners with IBIAS at 1.6, 2
+       and 2.4 uA: least margins 0.154 and 0.173 V at ff_hot, 5.5 V, with
+       2 and 2.4 uA, and 0.104 V elsewhere (ff_cold, 5.5 V, 1.6 uA), all
+       met (SIBRAIL corners and mismatch record, 2.7). Budget deck at tt:
+       C1 0.303 pF. Every phase-margin row met.
    * - R52
      - Figures in the README and the failure records that no run supported.
      - minor
@@ -387,8 +405,12 @@ was built and the run that covers it.
      - Cascoding the PMOS reference feeds made the ratio at 5.5 V worse; the
        supply term sits in the PMOS tails' drain voltage.
      - serious
-     - TAILS_FIX54
-     - TAILS_COVER54
+     - The feeds are left uncascoded, and the attempts act on the PMOS
+       tails' drain voltage (failure note 2.10).
+     - Budget deck at both supplies and every corner, recorded in failure
+       note 2.10 for each attempt; the offset bench's 150 samples on
+       attempt 8, with no sample steered. The tails at 5.5 V stay on the
+       pending list.
    * - R55
      - Neither reordering of the release (clamp first, or a ramped sink)
        kept OUT within 0.1 V.
