@@ -44,7 +44,7 @@ and the enable chain.
   EN ------>| 2 uA mirror, cascode bias, enable, ENI release    |---> VBN VBNC VBP VBPC ENI
             +---------------------------------------------------+
 
-The macro is 379.9 um by 217.7 um (82,700 um2). Its views are the SPICE
+The macro is 374.6 um by 213.2 um (79,863 um2). Its views are the SPICE
 subcircuits of ``spice/``, the layout drawn by ``layout/sibrail.py``, and the
 Verilog-A model ``model/sibrail.va`` for OpenVAF.
 
@@ -555,36 +555,36 @@ these comparisons is a row except the bandwidth agreement.
      - transistors, extracted
      - difference
    * - largest bandwidth error across common mode (row, at most 10 %)
-     - 8.02 %
+     - 8.82 %
      -
      -
    * - unity-gain bandwidth, worst common mode
-     - 5.85 MHz
-     - 5.99 MHz
-     - -2.5 %
+     - 5.92 MHz
+     - 6.12 MHz
+     - -3.2 %
    * - phase margin, worst common mode
-     - 73.4 deg
-     - 71.4 deg
-     - +2.0 deg
+     - 74.6 deg
+     - 71.9 deg
+     - +2.7 deg
    * - open-loop DC gain, worst common mode
-     - 105.0 dB
-     - 101.9 dB
-     - +3.1 dB
+     - 105.5 dB
+     - 102.3 dB
+     - +3.2 dB
    * - systematic offset at VDD/2
-     - -0.179 mV
-     - -0.179 mV
-     - 0.000 mV
+     - -0.170 mV
+     - -0.169 mV
+     - -0.001 mV
    * - wake-up to 0.1 %
-     - 2.35 us
-     - 2.22 us
-     - +0.13 us
+     - 3.49 us
+     - 2.98 us
+     - +0.51 us
    * - supply current
-     - 333.8 uA
-     - 333.8 uA
-     - 0.0 uA
+     - 346.0 uA
+     - 345.8 uA
+     - +0.2 uA
    * - buffer error over the triangle
+     - 0.39 mV
      - 0.40 mV
-     - 0.41 mV
      - -0.01 mV
 
 The model bench was also run at each corner, at the corner's own supply, with
@@ -633,7 +633,7 @@ resistance is fitted at VDD/2, where it is highest.
 
 The planted fault ``boost_mirror_one_to_two`` draws the PMOS boost mirror 1:2.
 Because the model holds the drawn 1:3 ratio, its bandwidth error at tt rises
-from 8.0 % to 16.8 % (model bench on a patched copy), and the row fails.
+from 8.8 % to 17.9 % (model bench on a patched copy), and the row fails.
 
 4. Typical curves
 =================
@@ -688,9 +688,9 @@ Each curve is drawn by a committed script from the run named below it.
 
 .. figure:: crossover.png
 
-   Crossover-distortion record of the model (``make crossover``), from the
-   circuit before the resizing of the SIBRAIL design failures, 2.8 to 2.10;
-   not rerun.
+   Crossover-distortion record of the model (``make crossover``), from an
+   earlier circuit, before the resizing of the SIBRAIL design failures, 2.8
+   to 2.10, and the switched output stage of 2.11; not rerun.
 
 .. figure:: layout.png
 
