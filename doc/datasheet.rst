@@ -589,13 +589,13 @@ these comparisons is a row except the bandwidth agreement.
 
 The model bench was also run at each corner, at the corner's own supply, with
 the model fitted at that corner (``make bandwidth-curve``). Only tt is a row.
-The bandwidth error is largest at ss_cold, 11.6 %, above the 10 % of the tt
-row: the sense pairs are drawn wider than a quarter of their main pairs, so
-each fades after its main pair, and the model, which sets each mid-range tail
-to its rail current over four and fades the sense share with the main pair,
-misses the shape of the transitions. The model's
-open-loop gain is high at the hot corners, because the fold's output
-resistance is fitted at VDD/2, where it is highest.
+The bandwidth error is largest at ss_cold, 17.4 %, and is 10.9 % and 11.6 %
+at ss_hot and ff_cold, above the 10 % of the tt row: the sense pairs are
+drawn wider than a quarter of their main pairs, so each fades after its main
+pair, and the model, which sets each mid-range tail to its rail current over
+four and fades the sense share with the main pair, misses the shape of the
+transitions. The model's open-loop gain is high at every corner, because the
+fold's output resistance is fitted at VDD/2, where it is highest.
 
 .. list-table:: Model against extracted transistors at each corner (make bandwidth-curve)
    :header-rows: 1
@@ -606,30 +606,30 @@ resistance is fitted at VDD/2, where it is highest.
      - worst bandwidth, model and transistors
      - worst gain, model and transistors
    * - tt, 3.3 V
-     - 8.0 %
-     - 3.8 deg
-     - 5.85, 5.99 MHz
-     - 105.0, 101.9 dB
+     - 8.8 %
+     - 4.6 deg
+     - 5.92, 6.12 MHz
+     - 105.5, 102.3 dB
    * - ss_cold, 3.0 V
-     - 11.6 %
-     - 4.4 deg
-     - 6.54, 7.15 MHz
-     - 104.2, 101.5 dB
+     - 17.4 %
+     - 6.8 deg
+     - 6.54, 7.51 MHz
+     - 104.6, 101.9 dB
    * - ss_hot, 3.0 V
-     - 8.0 %
-     - 3.1 deg
-     - 4.16, 4.20 MHz
-     - 102.6, 99.2 dB
+     - 10.9 %
+     - 4.2 deg
+     - 4.20, 4.35 MHz
+     - 103.0, 99.4 dB
    * - ff_cold, 5.5 V
-     - 8.5 %
-     - 4.0 deg
-     - 7.92, 7.52 MHz
-     - 105.5, 102.6 dB
+     - 11.6 %
+     - 3.7 deg
+     - 8.10, 7.46 MHz
+     - 106.1, 103.0 dB
    * - ff_hot, 5.5 V
-     - 7.8 %
-     - 3.9 deg
-     - 4.66, 4.97 MHz
-     - 101.1, 98.6 dB
+     - 8.8 %
+     - 4.6 deg
+     - 4.77, 4.95 MHz
+     - 101.6, 99.0 dB
 
 The planted fault ``boost_mirror_one_to_two`` draws the PMOS boost mirror 1:2.
 Because the model holds the drawn 1:3 ratio, its bandwidth error at tt rises
