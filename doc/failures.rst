@@ -932,5 +932,6 @@ gave 2.16 pF. The driver's current now reaches OUT through the output switch
 and the capacitance of D, a delay of about 0.1 ns, which adds a term j w gm
 tau that reads as 0.12 pF beside Cc at every frequency. Cc and Rz are now
 fitted, with that term apart, over 1 kHz to 30 MHz: 2.18 pF and 8.59 kOhm,
-and the error at tt is 8.92 %. The planted boost-mirror fault gives 17.9 %
-with the same fit.
+and the error at tt is 8.92 % (8.82 % after the power-down logic of 2.13).
+The planted boost-mirror fault gives 17.9 % with the same fit. The other
+corners, which are not rows, give 8.8 to 17.4 % (``make bandwidth-curve``).
