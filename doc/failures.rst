@@ -749,10 +749,11 @@ and with the input at VDD/2 the load holds a released and an unreleased OUT
 at the same level. The planted fault ``short_release_sink`` then left the
 output stage unreleased at tt, ss_cold and ff_hot, while the wake-up bench
 gave 3.84 to 4.70 us (schematic). The wake-up and start-up decks now step the
-input by 10 mV after the wake-up (25 and 26 us), the measurement takes its
-figures before the step, and a run whose OUT does not follow the step within
-10 % gives no figure. The fault's runs then move OUT by 0.00002 mV and fail
-the row.
+input by 10 mV after the wake-up (25 and 26 us), and the measurement takes
+its figures before the step. A run whose OUT does not follow the step within
+10 % has not woken before it, so its figure is the time from EN to the step,
+24 us, a lower bound over the row's limit. In the fault's runs OUT moves by
+0.00002 mV, and the row fails.
 
 3.12 An unsettled transient fallback read as an offset
 ------------------------------------------------------

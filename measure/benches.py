@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasureError
-from .figures import departure, follows, loop_figures, max_error, wake_time, window, window_mean, worst
+from .figures import (Wake, departure, follows, loop_figures, max_error, rise_time, wake_time, window,
+                      window_mean, worst)
 from .raw import read_raw
 
 SERVO_LIMIT = 10e-3     # V, |v(out) - v(mid)| at an offset point
@@ -113,17 +114,25 @@ def wakeup(rundir, after=0.0, figure="t_wake_us", disturbance=None, departure_fr
     # With the input at VDD/2 a held output and an awake one look alike, and
     # so can their supply currents, so a small input step after `probe` must
     # reach OUT. The wake-up figures are taken before it.
+    awake = True
     if probe is not None:
         with _about(path):
-            follows(tran["time"], tran["v(inp)"], tran["v(out)"], probe)
+            awake = follows(tran["time"], tran["v(inp)"], tran["v(out)"], probe)
         keep = tran["time"] <= probe
         tran = {name: values[keep] for name, values in tran.items()}
 
-    # final values from the EN-high operating point, not from the run's end
+    # An output that does not follow the probe has not woken before it, so
+    # the time from EN to the probe is a lower bound. Otherwise the final
+    # values come from the EN-high operating point, not from the run's end.
     with _about(path):
-        wake = wake_time(
-            tran["time"], tran["v(out)"], -tran["i(vdd)"], tran["v(en)"],
-            out_final=op["v(out)"][0], idd_final=-op["i(vdd)"][0], after=after)
+        if awake:
+            wake = wake_time(
+                tran["time"], tran["v(out)"], -tran["i(vdd)"], tran["v(en)"],
+                out_final=op["v(out)"][0], idd_final=-op["i(vdd)"][0], after=after)
+        else:
+            wake = Wake(probe - rise_time(tran["time"], tran["v(en)"], after), "")
+            print(f"measure wakeup: {path}: OUT does not follow the input step at {probe:.6g} s, "
+                  f"so {figure} is only a lower bound", file=sys.stderr)
     if wake.unsettled:
         print(f"measure wakeup: {path}: {wake.unsettled} ends outside its band around the EN-high "
               f"operating point, so {figure} is only a lower bound", file=sys.stderr)

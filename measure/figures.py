@@ -140,7 +140,7 @@ def wake_time(t, out, idd, en, out_final, idd_final, after=0.0):
 
 
 def follows(t, inp, out, probe):
-    """Check that OUT follows the input step made after `probe`, as an awake buffer does."""
+    """Whether OUT follows the input step made after `probe`, as an awake buffer does."""
     t, inp = _waveform(t, inp)
     _, out = _waveform(t, out)
     if not t[0] < probe < t[-1]:
@@ -149,10 +149,7 @@ def follows(t, inp, out, probe):
     step_out = out[-1] - np.interp(probe, t, out)
     if abs(step_in) < 1e-3:
         raise MeasureError(f"the input moves {step_in * 1e3:.3g} mV after {probe:.6g} s, no probe step")
-    if abs(step_out / step_in - 1) > PROBE_TOLERANCE:
-        raise MeasureError(
-            f"OUT moved {step_out * 1e3:.3g} mV for a {step_in * 1e3:.3g} mV input step at "
-            f"{probe:.6g} s, so the buffer is not awake")
+    return bool(abs(step_out / step_in - 1) <= PROBE_TOLERANCE)
 
 
 def departure(t, out, en, out_final, after=0.0, start=None):

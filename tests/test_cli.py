@@ -101,6 +101,25 @@ def test_wakeup_probe_needs_the_input_vector(good_run, capsys):
     fails(capsys, "wakeup", good_run, "--probe", 5e-6, message="v(inp)")
 
 
+PROBED = [("write wakeup_tran.raw time v(out) v(en) i(vdd)", "write wakeup_tran.raw time v(out) v(en) i(vdd) v(inp)"),
+          ("co  out 0  0.3n", "co  out 0  0.3n\nvinp inp 0 dc 1.65 pwl(0 1.65 5u 1.65 5.01u 1.66)")]
+
+
+def test_wakeup_probe_followed(tmp_path):
+    folder = run_deck("wakeup_rc", tmp_path, replace=PROBED + [
+        ("v = 1.65 + 0.5 * v(en) / 3.3", "v = 1.65 + 0.5 * v(en) / 3.3 + v(inp) - 1.65")])
+    values, _ = run("wakeup", folder, "--probe", 5e-6)
+    assert values["t_wake_us"] == pytest.approx(0.3 * np.log(0.5 / (1e-3 * 2.15)), rel=1e-2)
+
+
+def test_wakeup_probe_not_followed_is_a_lower_bound(tmp_path):
+    folder = run_deck("wakeup_rc", tmp_path, replace=PROBED)
+    result = cli("wakeup", folder, "--probe", 5e-6)
+    assert result.returncode == 0, result.stderr
+    assert "does not follow the input step" in result.stderr and "lower bound" in result.stderr
+    assert figures(result.stdout)["t_wake_us"] == pytest.approx(5 - 1.0005, rel=1e-3)
+
+
 def test_wakeup_late_output_is_a_lower_bound(tmp_path):
     # OUT settles with tau = 3 us, so it is still outside its band at 6 us
     folder = run_deck("wakeup_rc", tmp_path, replace=[("co  out 0  0.3n", "co  out 0  3n")])

@@ -204,17 +204,15 @@ STEP = 10e-3 * np.clip((T - 8e-6) / 10e-9, 0, 1)
 
 
 def test_awake_buffer_follows_the_probe():
-    follows(T, OUT_HIGH + STEP, OUT_HIGH + exponential(0, 1, 0.1e-6, 8e-6) * 10e-3, 8e-6)
+    assert follows(T, OUT_HIGH + STEP, OUT_HIGH + exponential(0, 1, 0.1e-6, 8e-6) * 10e-3, 8e-6)
 
 
 def test_held_output_does_not_follow():
-    with pytest.raises(MeasureError, match="not awake"):
-        follows(T, OUT_HIGH + STEP, np.full_like(T, OUT_HIGH), 8e-6)
+    assert not follows(T, OUT_HIGH + STEP, np.full_like(T, OUT_HIGH), 8e-6)
 
 
 def test_inverted_follower_is_not_awake():
-    with pytest.raises(MeasureError, match="not awake"):
-        follows(T, OUT_HIGH + STEP, OUT_HIGH - STEP, 8e-6)
+    assert not follows(T, OUT_HIGH + STEP, OUT_HIGH - STEP, 8e-6)
 
 
 def test_probe_needs_an_input_step():
