@@ -12,11 +12,11 @@ from devices import column, grow, pad, snap, span, strip_via, track, via, wire
 
 
 # ---------------------------------------------------------------- placement (um)
-SOURCE_W, SOURCE_L = 22.5, 9         # top source unit
-CASCODE_W, CASCODE_L = 40, 2         # top cascode unit
-BOTTOM_W, BOTTOM_L = 20, 1           # bottom cascode finger
-BOTTOM_NF = 4                        # fingers, merged into one W=80 by LVS
-MIRROR_W, MIRROR_L = 31.5, 11.5      # bottom mirror unit
+SOURCE_W, SOURCE_L = 27, 9           # top source unit
+CASCODE_W, CASCODE_L = 48, 2         # top cascode unit
+BOTTOM_W, BOTTOM_L = 24, 1           # bottom cascode finger
+BOTTOM_NF = 4                        # fingers, merged into one W=96 by LVS
+MIRROR_W, MIRROR_L = 37.8, 11.5      # bottom mirror unit
 
 WELL_SPACE = 2.0                     # n-wells on different nets
 DEEP_SPACE = 4.6                     # n-well to the n-well ring of a deep n-well
@@ -87,14 +87,14 @@ def draw(layout):
     # track heights
     mirror_y = 4.0
     y_vss = mirror_y + 3.6
-    y_bot2 = mirror_y + 18.4
-    y_bot1 = mirror_y + 24.4
-    y_out1 = mirror_y + 30.4
-    y_y1 = mirror_y + 32.5
+    y_y1 = mirror_y + MIRROR_W + 1.0
+    y_out1 = y_y1 - 2.1
+    y_bot1 = y_out1 - 6.0
+    y_bot2 = y_bot1 - 6.0
     y_top = 38.7
     y_vbnc = 0.3
     y_vbpc = -3.7
-    bottom_y = mirror_y + 13.5
+    bottom_y = y_y1 + 1.0 - BOTTOM_W
 
     # top cascodes, one n-well a side on its source
     cascodes = []
