@@ -58,8 +58,10 @@ xpc2d OUT1 VBPC TOP2 TOP2 sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.9
 * Each body on its own source, in an isolated p-well. Impact ionization in
 * the OUT1 cascode (up to 4 V drain-source at 5.5 V) then returns to BOT2
 * and is counted by the mirror, instead of leaving OUT1 as an offset.
-xnc1 Y1   VBNC BOT1 BOT1 sky130_fd_pr__nfet_g5v0d10v5 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xnc2 OUT1 VBNC BOT2 BOT2 sky130_fd_pr__nfet_g5v0d10v5 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* Drawn as four W=24 fingers with shared inner strips, whose junction
+* areas and perimeters are given here.
+xnc1 Y1   VBNC BOT1 BOT1 sky130_fd_pr__nfet_g5v0d10v5 w=96 l=1 ad=13.92 as=20.88 pd=97.16 ps=145.74
+xnc2 OUT1 VBNC BOT2 BOT2 sky130_fd_pr__nfet_g5v0d10v5 w=96 l=1 ad=13.92 as=20.88 pd=97.16 ps=145.74
 
 * ---------------------------------------------------------------- bottom mirror
 * 0.5 V overdrive at 64 uA and 870 um2 a side for offset, two units a side

@@ -77,11 +77,11 @@ echo "gm_nmos_pair_us = $&gm_n_us"
 let i_top = 10*abs(@m.xfold.xpf1a.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let i_sink = i_output
 let gm_out = 5*@m.xoutput.xpda.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e3
-* C1 adds the 56 fF of OUT1 wire of the drawn amplifier (Magic extraction),
+* C1 adds the 62 fF of OUT1 wire of the drawn amplifier (Magic extraction),
 * leaving out its coupling to D and RZA, which the switches join to OUT and
 * OUT1 once enabled.
 * The diode and branch switches count on their OUT1 side only.
-let c1 = (5*@m.xoutput.xpda.msky130_fd_pr__pfet_g5v0d10v5[cgg] + 4*abs(@m.xfold.xpc2a.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + 4*@m.xfold.xpc2a.msky130_fd_pr__pfet_g5v0d10v5[capbd] + abs(@m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xdn.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xoutput.xdn.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xdp.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xoutput.xdp.msky130_fd_pr__pfet_g5v0d10v5[capbd] + abs(@m.xoutput.xzn.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xoutput.xzn.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xzp.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xoutput.xzp.msky130_fd_pr__pfet_g5v0d10v5[capbd] + 56e-15)*1e12
+let c1 = (5*@m.xoutput.xpda.msky130_fd_pr__pfet_g5v0d10v5[cgg] + 4*abs(@m.xfold.xpc2a.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + 4*@m.xfold.xpc2a.msky130_fd_pr__pfet_g5v0d10v5[capbd] + abs(@m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xfold.xnc2.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xdn.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xoutput.xdn.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xdp.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xoutput.xdp.msky130_fd_pr__pfet_g5v0d10v5[capbd] + abs(@m.xoutput.xzn.msky130_fd_pr__nfet_g5v0d10v5[cdd]) + @m.xoutput.xzn.msky130_fd_pr__nfet_g5v0d10v5[capbd] + abs(@m.xoutput.xzp.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + @m.xoutput.xzp.msky130_fd_pr__pfet_g5v0d10v5[capbd] + 62e-15)*1e12
 echo "fold_top_ua = $&i_top"
 echo "sink_ua = $&i_sink"
 echo "gm_out_ms = $&gm_out"
