@@ -83,10 +83,13 @@ tail-sweep: venv layout
 
 # The model bench at every corner, each at its own supply: the extracted
 # amplifier's bandwidth and phase margin across common mode with the model's.
+# The agreement row holds at tt alone, so signoff sim reports the other
+# corners as misses and exits 1; the curve is drawn all the same, and its
+# script fails on a run that left no figures.
 MODEL_RUNS := build/model/corners/spec/model
 
 bandwidth-curve: venv layout model
-	signoff sim signoff/sibrail.toml model -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	-signoff sim signoff/sibrail.toml model -j 2 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	    --out build/model/corners
 	python3 -m measure.plots bandwidth doc/bandwidth.png \
 	    "tt 3.3 V=$(MODEL_RUNS)/tt" "ss -40 C 3.0 V=$(MODEL_RUNS)/ss_cold" \
@@ -104,9 +107,11 @@ model-benches: venv layout model
 
 # ---------------------------------------------------------------- corner crossings
 # The crossings that the locked corners skip, the bias current 20 % off at
-# the hot corners, and the enable pulse, on the schematic. Each group leaves
-# its table in build/crossings/GROUP/spec/table.md.
-CROSS := signoff sim benches/crossings.toml
+# the hot corners, the enable pulse, and the fold bench at all of these, on
+# the extraction of the drawn amplifier. Each group leaves its table in
+# build/crossings/GROUP/spec/table.md.
+CROSS     := signoff sim benches/crossings.toml
+CROSS_ALL := ss_cold_5v5,ff_hot_3v0,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_ib1u6,ss_hot_ib2u4,ff_hot_ib1u6,ff_hot_ib2u4
 
 crossings: venv layout
 	$(CROSS) offset wakeup buffer --samples 0 --corner ss_cold_5v5,ff_hot_3v0 --out build/crossings/supply
@@ -115,6 +120,7 @@ crossings: venv layout
 	$(CROSS) ac buffer wakeup --corner ss_hot_ib1u6,ss_hot_ib2u4,ff_hot_ib1u6,ff_hot_ib2u4 --out build/crossings/ibias
 	$(CROSS) enpulse --corner ss_cold,ff_hot --at pulse=100e-9,2e-6 --out build/crossings/enpulse
 	$(CROSS) startup --corner ss_cold,ff_hot --out build/crossings/startup
+	$(CROSS) fold --corner $(CROSS_ALL) --out build/crossings/fold
 
 # ---------------------------------------------------------------- crossover distortion
 # The model bench fits the Verilog-A model at three corners and both supply

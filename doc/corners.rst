@@ -91,40 +91,40 @@ on the extraction of the drawn amplifier; ss_hot at 3.0 V, ff_hot at 5.5 V).
      - buffer mV
      - wake-up us
    * - ss_hot, 1.6 uA
-     - 3.68
-     - 1.165
-     - 73.3
-     - 98.3
-     - 0.48
-     - 2.70
+     - 3.86
+     - 1.162
+     - 76.0
+     - 97.8
+     - 0.51
+     - 3.72
    * - ss_hot, 2.4 uA
-     - 4.67
+     - 4.95
      - 1.194
-     - 78.6
-     - 98.8
-     - 0.34
-     - 1.98
+     - 80.5
+     - 97.8
+     - 0.36
+     - 2.66
    * - ff_hot, 1.6 uA
-     - 4.24
-     - 1.258
+     - 4.23
+     - 1.256
      - 60.0
-     - 97.0
-     - 1.33
-     - 3.04
+     - 96.7
+     - 1.43
+     - 4.92
    * - ff_hot, 2.4 uA
-     - 5.51
-     - 1.209
-     - 64.7
-     - 99.0
-     - 1.04
-     - 2.19
+     - 5.63
+     - 1.181
+     - 64.5
+     - 98.2
+     - 1.09
+     - 3.47
 
 Every locked limit holds, the stretch limits of 90 dB and, at 3.0 V, 1.2
 included. VBPC comes from a diode whose current is a copy of IBIAS and VBNC
 from a bottom-mirror replica, so the cascode margins follow the bias current
 (SIBRAIL corners and mismatch record, 2.7). The lowest phase margin of the
 record is 60.0 degrees at ff_hot, 5.5 V, with 1.6 uA; over 10 mismatch
-samples there it is 59.3 degrees at least, the own row
+samples there it is 59.7 degrees at least, the own row
 ``phase_margin_ibias_low``. The earlier schematic gave 56.1 degrees, 3.63 MHz
 and 66.2 dB at the worst of these cases.
 
@@ -132,9 +132,9 @@ and 66.2 dB at the worst of these cases.
 -------------
 
 All on the extraction (``make crossings``). Supply crossed (group supply):
-offset at 0.3 V, VDD/2 and VDD-0.3 V, nominal sample, ss_cold at 5.5 V -0.93,
--0.76, -0.45 mV and ff_hot at 3.0 V -0.29, -0.22, -0.16 mV; wake-up 2.68 and
-2.28 us; buffer 1.21 and 0.42 mV.
+offset at 0.3 V, VDD/2 and VDD-0.3 V, nominal sample, ss_cold at 5.5 V -1.02,
+-0.86, -0.55 mV and ff_hot at 3.0 V -0.31, -0.25, -0.19 mV; wake-up 3.97 and
+2.98 us; buffer 1.31 and 0.45 mV.
 
 Passives against transistors (group passives):
 
@@ -148,40 +148,46 @@ Passives against transistors (group passives):
      - Aol dB
      - wake-up us
    * - ss, low R and C, -40 C
-     - 7.31
-     - 1.122
-     - 63.5
-     - 100.2
-     - 2.21
+     - 7.57
+     - 1.137
+     - 64.3
+     - 99.4
+     - 2.97
    * - ss, low R and C, 125 C
-     - 4.68
-     - 1.138
-     - 61.7
-     - 97.9
-     - 2.36
+     - 4.88
+     - 1.130
+     - 64.6
+     - 97.3
+     - 3.08
    * - ff, high R and C, -40 C
-     - 7.38
-     - 1.313
-     - 80.0
-     - 104.0
-     - 2.55
+     - 7.21
+     - 1.331
+     - 78.4
+     - 103.4
+     - 3.84
    * - ff, high R and C, 125 C
-     - 4.47
-     - 1.280
-     - 77.4
-     - 99.9
-     - 2.49
+     - 4.45
+     - 1.273
+     - 77.1
+     - 99.4
+     - 4.08
 
-Skewed processes at 3.0 V (group skew): sf -40 C 7.25 MHz, ratio 1.149,
-73.7 degrees, 102.2 dB; sf 125 C 4.43 MHz, 1.159, 70.2 degrees, 99.1 dB; fs
--40 C 7.41 MHz, 1.108, 72.1 degrees, 101.1 dB; fs 125 C 4.45 MHz, 1.172,
-69.6 degrees, 97.5 dB. Buffer error sf 0.23 and 0.36 mV, fs 0.29 and
-0.44 mV.
+Skewed processes at 3.0 V (group skew): sf -40 C 7.20 MHz, ratio 1.162,
+72.6 degrees, 101.4 dB; sf 125 C 4.53 MHz, 1.142, 70.8 degrees, 98.2 dB; fs
+-40 C 8.11 MHz, 1.130, 72.7 degrees, 100.4 dB; fs 125 C 4.64 MHz, 1.166,
+71.7 degrees, 96.9 dB. Buffer error sf 0.24 and 0.38 mV, fs 0.30 and
+0.47 mV.
 
-Nothing in the crossings misses a locked limit or a stretch limit. The fast
-transistors with high resistors and capacitors give the highest ratio
-(1.313, at 5.5 V, where the ratio has no limit), and the slow transistors
-with low resistors and capacitors the lowest phase margin (61.7 degrees).
+The fold bench (group fold) ran at every corner of the groups above. The
+top-source current over the largest boosted tail is at least 1.171 (ff_hot,
+5.5 V, IBIAS 1.6 uA), 1.186 at ff_hot with high resistors and capacitors,
+and 1.230 at ss_cold, 5.5 V.
+
+Nothing in the crossings misses a locked limit, a stretch limit or the fold
+row's limit. The fast transistors with high resistors and capacitors give
+the highest ratio (1.331, at 5.5 V, where the ratio has no limit), and the
+slow transistors with low resistors and capacitors the lowest phase margin
+(64.3 degrees).
 
 2.4 Offset over 300 samples at ss_cold (R13)
 --------------------------------------------
@@ -254,20 +260,20 @@ low, and the short pulse leaves no more on OUT than the plain wake-up.
      - back after 2 us low (us)
      - departure (mV)
    * - ss_cold
-     - 2.66
-     - 75.5
-     - 2.84
-     - 56.5
+     - 2.75
+     - 79.5
+     - 2.99
+     - 59.8
    * - ff_hot
-     - 3.79
-     - 80.3
-     - 3.90
-     - 80.1
+     - 3.86
+     - 80.7
+     - 4.02
+     - 79.8
 
 Power-up with EN tied to VDD and VDD, the mid-supply source, the input and
 IBIAS ramped together from 0 V over 1 us (benches/startup.sp): OUT within
-0.1 % 2.79 us after the ramp starts at ss_cold and 3.84 us at ff_hot, and at
-most 144 mV from its final value once the supply is up (own rows
+0.1 % 2.94 us after VDD passes half its final value at ss_cold and 3.96 us
+at ff_hot, and at most 144 mV from its final value once the supply is up (own rows
 ``startup`` and ``startup_disturbance``, extraction). The ENI delay
 capacitor was moved from a PMOS to VDD to an NMOS to VSS (R15), so that it
 starts discharged at power-up and holds the output stage off until VBP has
@@ -295,26 +301,26 @@ of the architecture (section 4.8): 0.15 V at ff_hot, 5.5 V, with IBIAS at 2 and
 corner  VDD IBIAS top    top     bottom  bottom budget
         (V) (uA)  source cascode cascode mirror (V)
 ======= === ===== ====== ======= ======= ====== ======
-tt      3.3 1.6   0.134  0.675   0.483   0.131  0.10
-tt      3.3 2     0.156  0.643   0.448   0.157  0.10
-tt      3.3 2.4   0.177  0.613   0.413   0.184  0.10
-ss_cold 3.0 1.6   0.119  0.899   0.637   0.126  0.10
-ss_cold 3.0 2     0.139  0.872   0.602   0.154  0.10
-ss_cold 3.0 2.4   0.157  0.846   0.568   0.182  0.10
-ss_hot  3.0 1.6   0.165  0.461   0.305   0.144  0.10
-ss_hot  3.0 2     0.193  0.423   0.263   0.175  0.10
-ss_hot  3.0 2.4   0.219  0.385   0.221   0.207  0.10
-ff_cold 5.5 1.6   0.104  0.790   0.578   0.120  0.10
-ff_cold 5.5 2     0.122  0.766   0.548   0.142  0.10
-ff_cold 5.5 2.4   0.138  0.743   0.519   0.165  0.10
-ff_hot  5.5 1.6   0.147  0.345   0.245   0.130  0.10
-ff_hot  5.5 2     0.172  0.311   0.209   0.154  0.15
-ff_hot  5.5 2.4   0.195  0.278   0.173   0.179  0.15
+tt      3.3 1.6   0.134  0.678   0.502   0.139  0.10
+tt      3.3 2     0.156  0.647   0.469   0.166  0.10
+tt      3.3 2.4   0.177  0.617   0.435   0.194  0.10
+ss_cold 3.0 1.6   0.120  0.902   0.652   0.132  0.10
+ss_cold 3.0 2     0.139  0.875   0.619   0.161  0.10
+ss_cold 3.0 2.4   0.158  0.849   0.585   0.190  0.10
+ss_hot  3.0 1.6   0.166  0.465   0.330   0.155  0.10
+ss_hot  3.0 2     0.193  0.426   0.289   0.187  0.10
+ss_hot  3.0 2.4   0.219  0.388   0.248   0.220  0.10
+ff_cold 5.5 1.6   0.104  0.794   0.597   0.128  0.10
+ff_cold 5.5 2     0.122  0.770   0.569   0.151  0.10
+ff_cold 5.5 2.4   0.138  0.746   0.540   0.174  0.10
+ff_hot  5.5 1.6   0.147  0.349   0.275   0.143  0.10
+ff_hot  5.5 2     0.172  0.316   0.240   0.168  0.15
+ff_hot  5.5 2.4   0.195  0.282   0.206   0.194  0.15
 ======= === ===== ====== ======= ======= ====== ======
 
-The same runs give the input pairs 0.175 and 0.133 V over Vdsat and the
+The same runs give the input pairs 0.186 and 0.145 V over Vdsat and the
 driver a source-gate voltage of 1.004 and 1.037 V with OUT at 0.5 V at
-ff_hot, 5.5 V, with IBIAS at 2 and 2.4 uA, and the top drop 0.494 to 0.608 V
+ff_hot, 5.5 V, with IBIAS at 2 and 2.4 uA, and the top drop 0.494 to 0.596 V
 there.
 
 Before the fix (failure note 2.8) the same deck gave at ff_hot, 5.5 V, 2 uA a
@@ -324,5 +330,5 @@ with OUT at 0.5 V, a top drop of 0.55 to 0.62 V and a bottom cascode margin of
 at ff_hot, 5.5 V, at both bias currents, and the driver at least 0.99 V. The
 top drop is no longer budgeted as a window, since it moves by about 0.06 V
 over the common-mode range and 0.05 V from 2 to 2.4 uA. At ss_cold, 3.0 V, the
-drop is lower and the top sources keep 0.131 V, which leaves the NMOS pair
+drop is lower and the top sources keep 0.139 V, which leaves the NMOS pair
 its room at a common mode of VDD (section 4.1 of the architecture).

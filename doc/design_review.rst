@@ -14,8 +14,8 @@ the SIBRAIL corners and mismatch record. A review of the signed-off drawn
 amplifier at the tolerances a user meets added R20 to R25, and a reading of
 the plan's answers added R37 and R38. A review of the drawn amplifier at
 both supplies, through wake-up and under a peer's datasheet conditions added
-R46 to R53, and a reading of the plan's answers R54 to R56. Every finding
-below is covered by a specification row, a bench or a test, or stands on the
+R46 to R53, a reading of the plan's answers R54 to R56, and a reading of the
+fold against the boosted tails R57. Every finding below is covered by a specification row, a bench or a test, or stands on the
 pending list with its best figure (R46, R54), and the figures quoted are
 schematic figures from the run named beside them unless they are said to come
 from the extraction.
@@ -425,6 +425,12 @@ was built and the run that covers it.
        macro; this work kept the present floorplan.
      - Area figure of the layout configuration: 79,863 um2 (``signoff run
        signoff/sibrail_layout.toml``).
+   * - R57
+     - At 5.5 V the boosted PMOS tail (41.3 uA, ff_hot) exceeded the 40 uA
+       top sources.
+     - minor
+     - Every fold device 1.2 times wider, IF = 48 uA.
+     - Own row fold_current at both supply ends: at least 1.186.
 
 3. Cases found sound
 ====================

@@ -606,6 +606,52 @@ pulse is 54 to 72 mV (78 to 191 mV before) and the kick at most 41 mV
 less than 1 ns, 1 mV and 0.03 uA (``signoff sim signoff/sibrail.toml wakeup
 startup supply --schematic``).
 
+2.14 Fold current under the boosted tail at 5.5 V
+--------------------------------------------------
+
+Each fold branch must carry more than the largest boosted tail, or the
+branch that a steered tail enters starves. The top sources carried 40 uA a
+side against a boosted tail budgeted at 4 It (32 uA). The 1:4 tail mirrors
+sit about 4 V from their reference diodes' drain level at 5.5 V, so the
+boosted tail grows with the supply. Steered wholly into one side near VSS,
+the PMOS tail reached 41.3 uA (5.2 It) at ff_hot and 40.4 uA at ff_cold, and
+the fold bench (own row ``fold_current``) gave 0.989 and 0.995 at 5.5 V, on
+the extraction and on the schematic. At 3.0 V it gave at least 1.17. No
+earlier deck steered a whole boosted tail at 5.5 V: the budget deck took the
+boosted tails at tt and 3.3 V, and the headroom deck holds the pairs
+balanced.
+
+The tail mirrors were left as they are. Every change to them in note 2.10
+cost the overlap at 3.0 V or the operating point, and the input stage sets
+the bandwidth ratio at 3.0 V, which had about 1 % left to the stretch limit.
+
+Attempt 1. The top sources alone at W=27 (48 uA a side), the rest of the
+fold unchanged. The headroom table (``make headroom-table``) fell under its
+budget in six of its fifteen cases: the top sources to 0.091 V at ff_cold
+and the bottom mirror to 0.088 V at ff_hot, both with IBIAS at 1.6 uA,
+because the top cascodes and the bottom mirror carried 20 % more current at
+their old widths.
+
+Attempt 2 (kept). Every fold device takes 1.2 times its width with 1.2 times
+its current (top sources W=27, top cascodes W=48, bottom cascodes W=96,
+bottom mirror W=37.8), so every current density of the fold is unchanged,
+and with it every node voltage and the bias block's VBPC and VBNC replicas.
+The fold bench gives 1.186 at ff_hot and 1.193 at ff_cold, 5.5 V, and 1.171
+at ff_hot with IBIAS at 1.6 uA (``make crossings``, group fold). The headroom
+table keeps every margin it had. The costs, each on the extraction unless
+named: the supply current at tt rises from 346 to 362 uA, the wake-up at
+ff_hot from 3.94 to 4.06 us, the input noise at 1 kHz from 137 to
+147 nV/rtHz (schematic), the offset sigma over 300 samples at tt from 1.72
+to 1.98 mV, and the model's bandwidth error at tt from 8.82 % to 9.87 %,
+because the fold's output resistance falls by 17 % and its mirror pole fits
+one step of the grid lower (9.26 against 10 MHz). The fold is 121.6 um tall
+(106.3 um) and stays inside the macro's outline.
+
+The bottom cascodes had carried the junctions of one W=80 finger in the
+schematic, twice the drain area of their four drawn fingers. They now carry
+the drawn fingers' areas, and C1 at OUT1 is 0.309 pF at tt with the 62 fF of
+OUT1 wire of the present drawing (budget deck), against 0.32 pF.
+
 3. Benches and measurement
 ==========================
 
