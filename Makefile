@@ -17,7 +17,7 @@ corner_ff_hot  := ff low  low  125 5.5
 
 CORNER ?= tt
 
-BENCHES := ac offset wakeup supply buffer model
+BENCHES := ac offset wakeup supply buffer fold model
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 

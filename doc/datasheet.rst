@@ -10,9 +10,9 @@ Rail-to-rail-input operational amplifier hard macro, SKY130, 3.0 V to 5.5 V
 SIBRAIL is a two-stage operational amplifier whose input common-mode range
 reaches both supply rails while its unity-gain bandwidth stays nearly
 constant. It is built from the PDK's 5 V g5v0d10v5 devices, runs from 3.0 V to
-5.5 V and from -40 C to 125 C, and draws 346 uA at 3.3 V. An EN input turns
+5.5 V and from -40 C to 125 C, and draws 362 uA at 3.3 V. An EN input turns
 every branch off and releases the output stage only once the first stage is
-biased, so that the output wakes in under 4 us at every corner with OUT
+biased, so that the output wakes in at most 4.1 us at every corner with OUT
 within 80 mV of its final value throughout.
 
 A complementary input stage drives a folded-cascode summing stage, which
@@ -20,7 +20,10 @@ drives a Miller-compensated class-A output stage. Each main input pair has a
 quarter-scale sense pair, whose current, mirrored 1:3, is taken from the
 reference of the other pair's 1:4 tail mirror, so both tails carry It in the
 middle of the range. As one pair leaves its range near a rail, its sense
-current stops, and the surviving tail rises to 4 It and doubles its gm.
+current stops, and the surviving tail rises to about 4 It at 3.0 V and
+doubles its gm. At 5.5 V the drain error of the 1:4 tail mirror lifts it to
+4.5 to 5.2 It. Each fold branch carries 48 uA, more than the largest boosted
+tail at every corner and both supply ends.
 The bias block takes 2 uA from outside on IBIAS and holds the cascode biases
 and the enable chain.
 
@@ -151,83 +154,87 @@ corner and are held as a sigma.
      - worst
    * - unity-gain bandwidth, worst common mode
      - at least 3 MHz
-     - 6.14 MHz at 3.0 V, 5.80 MHz at 5.5 V
-     - 4.35 MHz, ss_hot 3.0 V
+     - 6.16 MHz at 3.0 V, 5.81 MHz at 5.5 V
+     - 4.40 MHz, ss_hot 5.5 V
    * - bandwidth ratio, 3.0 V
      - at most 1.4
-     - 1.074
-     - 1.187, ss_hot
+     - 1.082
+     - 1.186, ss_cold
    * - phase margin, worst common mode
      - at least 55 deg
-     - 72.3 deg at 3.0 V, 70.1 deg at 5.5 V
-     - 62.1 deg, ff_hot 5.5 V
+     - 72.5 deg at 3.0 V, 70.6 deg at 5.5 V
+     - 62.6 deg, ff_hot 5.5 V
    * - offset sigma at 0.3 V
      - at most 3 mV
-     - 1.74 mV
-     - 1.81 mV, ss_cold
+     - 2.02 mV
+     - 2.08 mV, ss_cold
    * - offset sigma at VDD/2
      - at most 3 mV
-     - 1.56 mV
-     - 1.58 mV, ss_cold
+     - 1.76 mV
+     - 1.82 mV, ss_hot
    * - offset sigma at VDD - 0.3 V
      - at most 3 mV
-     - 1.78 mV
-     - 1.87 mV, ss_hot
+     - 1.80 mV
+     - 1.95 mV, ss_hot
    * - wake-up to 0.1 %
      - at most 10 us
-     - 2.98 us
-     - 3.94 us, ff_hot
+     - 3.12 us
+     - 4.06 us, ff_hot
    * - supply current, 3.3 V, 27 C
      - at most 400 uA
-     - 346 uA
+     - 362 uA
      - (tt only)
    * - power-down current, 5.5 V, 125 C
      - at most 1 uA
-     - 0.025 uA
-     - 0.042 uA, ff
+     - 0.042 uA
+     - 0.043 uA, ff
    * - buffer error, 0.5 V to VDD - 0.5 V
      - at most 5 mV
-     - 0.40 mV
-     - 1.13 mV, ff_hot
+     - 0.43 mV
+     - 1.22 mV, ff_hot
    * - bandwidth ratio, 30 samples (own row)
      - at most 1.4
      - (ss_hot only)
-     - 1.254, ss_hot 3.0 V
+     - 1.214, ss_hot 3.0 V
    * - phase margin, IBIAS 1.6 uA, 10 samples (own row)
      - at least 55 deg
      - (ff_hot only)
-     - 58.8 deg, ff_hot 5.5 V
+     - 59.7 deg, ff_hot 5.5 V
    * - bandwidth, IBIAS 1.6 uA (own row)
      - at least 3 MHz
      - (ss_hot only)
-     - 3.79 MHz, ss_hot 3.0 V
+     - 3.86 MHz, ss_hot 3.0 V
    * - OUT departure through wake-up (own row)
      - at most 100 mV
-     - 49.0 mV
-     - 77.4 mV, ff_hot
+     - 48.2 mV
+     - 77.6 mV, ff_hot
    * - start-up from a VDD ramp (own row)
      - at most 10 us
-     - 2.92 us
-     - 3.84 us, ff_hot
+     - 3.05 us
+     - 3.96 us, ff_hot
    * - OUT departure after the VDD ramp (own row)
      - at most 250 mV
-     - 66.0 mV
+     - 67.2 mV
      - 144 mV, ff_hot
+   * - top-source current over the largest boosted tail (own row)
+     - at least 1
+     - 1.44 at 3.0 V, 1.21 at 5.5 V
+     - 1.186, ff_hot 5.5 V
    * - model bandwidth agreement
      - at most 10 %
-     - 8.82 % (3.3 V)
+     - 9.87 % (3.3 V)
      - (tt only)
    * - open-loop gain (stretch)
      - at least 90 dB
-     - 101.2 dB at 3.0 V
-     - 98.1 dB, ff_hot 3.0 V
+     - 100.2 dB at 3.0 V
+     - 97.2 dB, ff_hot 3.0 V
    * - bandwidth ratio (stretch)
      - at most 1.2
-     - 1.074
-     - 1.187, ss_hot 3.0 V
+     - 1.082
+     - 1.186, ss_cold 3.0 V
 
 The figures come from ``signoff sim signoff/sibrail.toml ac offset wakeup
-supply buffer startup model`` on the extraction, the simulations of the
+supply buffer startup fold model`` on the extraction, the simulations of the
 sign-off run.
 
 3.3 Characterisation
@@ -252,58 +259,58 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - worst corner
      - netlist
    * - supply current, enabled, 3.0 V
-     - 344.6 uA
-     - 359.8 uA
+     - 360.3 uA
+     - 375.3 uA
      - ff_cold at 3.0 V
      - extracted
    * - supply current, enabled, 3.3 V
-     - 345.8 uA
-     - 361.1 uA
+     - 361.5 uA
+     - 376.7 uA
      - ff_cold at 3.3 V
      - extracted
    * - supply current, enabled, 4.0 V
-     - 348.1 uA
-     - 363.6 uA
+     - 363.9 uA
+     - 379.2 uA
      - ff_cold at 4.0 V
      - extracted
    * - supply current, enabled, 5.0 V
-     - 352.8 uA
      - 368.7 uA
+     - 384.5 uA
      - ff_cold at 5.0 V
      - extracted
    * - supply current, enabled, 5.5 V
-     - 358.4 uA
-     - 374.6 uA
+     - 374.5 uA
+     - 390.6 uA
      - ff_cold
      - extracted
    * - supply current, EN low, 3.0 V to 5.5 V
-     - 0.015 uA
-     - 0.042 uA
+     - 0.028 uA
+     - 0.043 uA
      - ff_hot at 5.5 V
      - extracted
    * - open-loop DC gain, worst common mode
-     - 102.3 dB
-     - 99.0 dB
+     - 101.2 dB
+     - 98.3 dB
      - ff_hot
      - extracted
    * - unity-gain bandwidth, worst common mode
-     - 6.12 MHz
-     - 4.35 MHz
+     - 6.14 MHz
+     - 4.44 MHz
      - ss_hot
      - extracted
    * - phase margin, worst common mode
-     - 71.9 deg
-     - 62.1 deg
+     - 72.1 deg
+     - 62.6 deg
      - ff_hot
      - extracted
    * - gain margin, worst common mode
-     - 17.0 dB
-     - 14.0 dB
+     - 16.9 dB
+     - 13.9 dB
      - ss_cold
      - extracted
    * - output high, VDD - VOH
-     - 33.2 mV
-     - 47.2 mV
+     - 33.3 mV
+     - 47.5 mV
      - ss_hot
      - extracted
    * - output low, VOL
@@ -313,32 +320,32 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - extracted
    * - slew rate, rising
      - 11.7 V/us
-     - 10.0 V/us
+     - 9.8 V/us
      - ff_hot
      - extracted
    * - slew rate, falling
-     - 6.9 V/us
-     - 6.7 V/us
+     - 7.0 V/us
+     - 6.8 V/us
      - ss_cold
      - extracted
    * - full-power bandwidth
-     - 678 kHz
-     - 580 kHz
+     - 686 kHz
+     - 569 kHz
      - ff_hot
      - extracted
    * - systematic offset at VDD/2, no mismatch
-     - -0.17 mV
-     - -0.61 mV
+     - -0.20 mV
+     - -0.73 mV
      - ff_hot
      - extracted
    * - offset sigma at VDD/2, 300 samples
-     - 1.72 mV
+     - 1.98 mV
      - (tt only)
      -
      - extracted
    * - CMRR, DC
-     - 99.1 dB
-     - 85.3 dB
+     - 98.6 dB
+     - 84.6 dB
      - ff_cold
      - extracted
    * - CMRR, 100 kHz
@@ -347,58 +354,58 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - ss_hot
      - extracted
    * - PSRR from VDD, DC
-     - 75.5 dB
-     - 72.5 dB
+     - 73.9 dB
+     - 70.8 dB
      - ss_cold
      - extracted
    * - PSRR from VDD, 100 kHz
-     - 35.2 dB
+     - 35.1 dB
      - 32.5 dB
      - ss_hot
      - extracted
    * - PSRR from VSS, DC
-     - 76.2 dB
-     - 72.8 dB
+     - 74.6 dB
+     - 71.1 dB
      - ss_cold
      - extracted
    * - PSRR from VSS, 100 kHz
-     - 58.4 dB
-     - 56.5 dB
+     - 57.6 dB
+     - 55.7 dB
      - ss_hot
      - extracted
    * - input noise density, 1 kHz (estimate)
-     - 137 nV/rtHz
-     - 157 nV/rtHz
+     - 147 nV/rtHz
+     - 169 nV/rtHz
      - ss_hot
      - schematic
    * - input noise density, 10 kHz (estimate)
-     - 67.4 nV/rtHz
-     - 82.0 nV/rtHz
+     - 72.5 nV/rtHz
+     - 88.3 nV/rtHz
      - ss_hot
      - schematic
    * - EN threshold, rising, 3.0 V
-     - 1.35 V
+     - 1.38 V
      - 1.44 V
      - ss_hot
      - extracted
    * - EN threshold, falling, 3.0 V
-     - 1.35 V
+     - 1.37 V
      - 1.32 V
      - ff_cold
      - extracted
    * - EN threshold, rising, 5.5 V
-     - 1.33 V
-     - 1.45 V
+     - 1.35 V
+     - 1.47 V
      - ss_hot
      - extracted
    * - EN threshold, falling, 5.5 V
-     - 1.30 V
-     - 1.23 V
+     - 1.35 V
+     - 1.25 V
      - ff_cold
      - extracted
    * - wake-up to 0.1 %
-     - 2.98 us
-     - 3.94 us
+     - 3.12 us
+     - 4.06 us
      - ff_hot
      - extracted
    * - common-mode input range
@@ -433,17 +440,17 @@ table gives both at tt (``make datasheet-curves``, rejection deck).
      - PSRR from VDD
      - PSRR from VSS
    * - 1 Hz
-     - 75.5 dB
-     - 76.2 dB
+     - 73.9 dB
+     - 74.6 dB
    * - 1 kHz
-     - 72.3 dB
-     - 76.2 dB
+     - 71.4 dB
+     - 74.5 dB
    * - 10 kHz
      - 55.1 dB
-     - 74.2 dB
+     - 72.8 dB
    * - 100 kHz
-     - 35.2 dB
-     - 58.4 dB
+     - 35.1 dB
+     - 57.6 dB
 
 The rejection of VDD falls as the bandwidth over frequency from about 1 kHz,
 and follows the open-loop gain from there (the rejection curve). Above the
@@ -451,7 +458,7 @@ dominant pole, Cc ties the PMOS driver's gate (OUT1) to OUT, so a ripple on
 VDD appears across the driver's source and gate, and reaches OUT with a gain
 near one. A cascoded Miller connection into the fold would remove the path,
 but the specification fixes Miller compensation with a nulling resistor. The
-rejection of VSS stays above 74 dB up to 10 kHz.
+rejection of VSS stays above 72 dB up to 10 kHz.
 
 The phase margin falls as the load capacitance rises, since the load sets the
 output stage's pole. The table gives the open-loop phase margin and the unity-gain
@@ -470,25 +477,25 @@ settles, and is the larger of the rising and falling steps.
      - phase margin, ff_hot 5.5 V
      - overshoot, ff_hot 5.5 V
    * - 10 pF
-     - 76.4 deg
-     - 1.1 %
-     - 67.6 deg
-     - 9.1 %
+     - 76.0 deg
+     - 1.3 %
+     - 67.3 deg
+     - 9.4 %
    * - 22 pF
-     - 61.2 deg
-     - 14.4 %
-     - 53.2 deg
-     - 22.9 %
+     - 60.5 deg
+     - 15.1 %
+     - 52.6 deg
+     - 23.5 %
    * - 47 pF
-     - 45.5 deg
-     - 28.4 %
-     - 38.1 deg
-     - 38.1 %
+     - 44.8 deg
+     - 29.3 %
+     - 37.4 deg
+     - 38.8 %
    * - 100 pF
-     - 32.4 deg
-     - 42.3 %
-     - 26.1 deg
-     - 51.8 %
+     - 31.9 deg
+     - 43.0 %
+     - 25.6 deg
+     - 52.5 %
 
 The largest load for a given phase margin is interpolated between the loads
 on either side, with the margin linear in the logarithm of the load.
@@ -500,14 +507,14 @@ on either side, with the margin linear in the logarithm of the load.
      - tt, 3.3 V
      - ff_hot, 5.5 V
    * - 45 deg
-     - 48.3 pF
-     - 33.2 pF
+     - 46.5 pF
+     - 32.2 pF
    * - 55 deg
-     - 29.7 pF
-     - 19.9 pF
+     - 28.7 pF
+     - 19.3 pF
 
-A load of up to 19.9 pF therefore keeps the 55 degrees of the specification
-at both corners, and one of up to 33 pF keeps 45 degrees.
+A load of up to 19.3 pF therefore keeps the 55 degrees of the specification
+at both corners, and one of up to 32 pF keeps 45 degrees.
 
 In a unity-gain buffer, OUT sits at the input common mode, and the load
 draws its current from the output stage. The table gives the open-loop phase
@@ -523,15 +530,15 @@ ff_hot, 5.5 V, where the margin is least, with the rated load and IBIAS at
      - OUT at VDD/2
      - OUT at VDD - 0.5 V
    * - 2.0 uA
-     - 65.0 deg
-     - 67.6 deg
-     - 64.1 deg
+     - 64.5 deg
+     - 67.3 deg
+     - 64.9 deg
    * - 1.6 uA
-     - 60.5 deg
-     - 65.5 deg
-     - 61.9 deg
+     - 59.9 deg
+     - 65.1 deg
+     - 62.7 deg
 
-At the ends of the output range the margin is 2.6 to 5.0 degrees under that
+At the ends of the output range the margin is 2.4 to 5.2 degrees under that
 with OUT at VDD/2, because the load current and the output level move the
 output stage's operating point.
 
@@ -555,42 +562,42 @@ these comparisons is a row except the bandwidth agreement.
      - transistors, extracted
      - difference
    * - largest bandwidth error across common mode (row, at most 10 %)
-     - 8.82 %
+     - 9.87 %
      -
      -
    * - unity-gain bandwidth, worst common mode
-     - 5.92 MHz
-     - 6.12 MHz
+     - 5.94 MHz
+     - 6.14 MHz
      - -3.2 %
    * - phase margin, worst common mode
-     - 74.6 deg
-     - 71.9 deg
-     - +2.7 deg
+     - 75.2 deg
+     - 72.1 deg
+     - +3.1 deg
    * - open-loop DC gain, worst common mode
-     - 105.5 dB
-     - 102.3 dB
-     - +3.2 dB
+     - 103.9 dB
+     - 101.2 dB
+     - +2.7 dB
    * - systematic offset at VDD/2
-     - -0.170 mV
-     - -0.169 mV
+     - -0.205 mV
+     - -0.204 mV
      - -0.001 mV
    * - wake-up to 0.1 %
-     - 3.49 us
-     - 2.98 us
-     - +0.51 us
+     - 3.65 us
+     - 3.12 us
+     - +0.53 us
    * - supply current
-     - 346.0 uA
-     - 345.8 uA
+     - 361.7 uA
+     - 361.5 uA
      - +0.2 uA
    * - buffer error over the triangle
-     - 0.39 mV
-     - 0.40 mV
+     - 0.42 mV
+     - 0.43 mV
      - -0.01 mV
 
 The model bench was also run at each corner, at the corner's own supply, with
 the model fitted at that corner (``make bandwidth-curve``). Only tt is a row.
-The bandwidth error is largest at ss_cold, 17.4 %, and is 10.9 % and 11.6 %
-at ss_hot and ff_cold, above the 10 % of the tt row: the sense pairs are
+The bandwidth error is largest at ss_cold, 18.5 %, and is 11.6 % at ss_hot,
+above the 10 % of the tt row: the sense pairs are
 drawn wider than a quarter of their main pairs, so each fades after its main
 pair, and the model, which sets each mid-range tail to its rail current over
 four and fades the sense share with the main pair, misses the shape of the
@@ -606,34 +613,34 @@ fold's output resistance is fitted at VDD/2, where it is highest.
      - worst bandwidth, model and transistors
      - worst gain, model and transistors
    * - tt, 3.3 V
-     - 8.8 %
-     - 4.6 deg
-     - 5.92, 6.12 MHz
-     - 105.5, 102.3 dB
+     - 9.9 %
+     - 5.1 deg
+     - 5.94, 6.14 MHz
+     - 103.9, 101.2 dB
    * - ss_cold, 3.0 V
-     - 17.4 %
-     - 6.8 deg
-     - 6.54, 7.51 MHz
-     - 104.6, 101.9 dB
+     - 18.5 %
+     - 7.0 deg
+     - 6.46, 7.55 MHz
+     - 102.9, 100.7 dB
    * - ss_hot, 3.0 V
-     - 10.9 %
-     - 4.2 deg
-     - 4.20, 4.35 MHz
-     - 103.0, 99.4 dB
-   * - ff_cold, 5.5 V
      - 11.6 %
-     - 3.7 deg
-     - 8.10, 7.46 MHz
-     - 106.1, 103.0 dB
+     - 4.8 deg
+     - 4.21, 4.44 MHz
+     - 101.4, 98.5 dB
+   * - ff_cold, 5.5 V
+     - 10.0 %
+     - 4.8 deg
+     - 8.06, 7.48 MHz
+     - 104.5, 102.0 dB
    * - ff_hot, 5.5 V
-     - 8.8 %
-     - 4.6 deg
-     - 4.77, 4.95 MHz
-     - 101.6, 99.0 dB
+     - 8.6 %
+     - 4.5 deg
+     - 4.73, 4.96 MHz
+     - 100.1, 98.3 dB
 
 The planted fault ``boost_mirror_one_to_two`` draws the PMOS boost mirror 1:2.
 Because the model holds the drawn 1:3 ratio, its bandwidth error at tt rises
-from 8.8 % to 17.9 % (model bench on a patched copy), and the row fails.
+from 9.9 % to 18.0 % (model bench on a patched copy), and the row fails.
 
 4. Typical curves
 =================
@@ -690,7 +697,8 @@ Each curve is drawn by a committed script from the run named below it.
 
    Crossover-distortion record of the model (``make crossover``), from an
    earlier circuit, before the resizing of the SIBRAIL design failures, 2.8
-   to 2.10, and the switched output stage of 2.11; not rerun.
+   to 2.10, the switched output stage of 2.11 and the fold of 2.14; not
+   rerun.
 
 .. figure:: layout.png
 
@@ -706,7 +714,7 @@ With EN low, every bias line is pulled to its rail, so every branch stops.
 The output stage's driver and sink sit on their own drain node, which a
 switch joins to OUT only while the amplifier is released, so OUT is high
 impedance and the load holds it. The supply current is leakage alone,
-0.042 uA at 5.5 V and 125 C at worst on the extraction. At EN falling the
+0.043 uA at 5.5 V and 125 C at worst on the extraction. At EN falling the
 output switch opens first and the bias lines follow 43 to 57 ns later, so
 OUT moves by at most 31 mV as the amplifier turns off.
 
@@ -715,26 +723,26 @@ currents on the drain node while the driver is held as a diode, so its gate
 already sits at its operating voltage. A delay in the bias block (ENI)
 holds the release until VBP and VBN have settled, then the compensation
 branch closes and the output switch joins the drain node to OUT. OUT leaves
-its final value by at most 77 mV during the wake-up and is within 0.1 % of
-it 2.87 to 3.94 us after EN (extraction, every corner, wake-up bench). With
-EN low for 100 ns or for 2 us, OUT was back within 0.1 % after 2.66 to
-3.90 us and left its final value by at most 80 mV (extraction, ss_cold and
+its final value by at most 78 mV during the wake-up and is within 0.1 % of
+it 3.02 to 4.06 us after EN (extraction, every corner, wake-up bench). With
+EN low for 100 ns or for 2 us, OUT was back within 0.1 % after 2.75 to
+4.02 us and left its final value by at most 81 mV (extraction, ss_cold and
 ff_hot, SIBRAIL corners and mismatch record, section 2.6). The same release
-works at power-up with EN tied to VDD: 3.84 us at worst, with OUT at most
+works at power-up with EN tied to VDD: 3.96 us at worst, with OUT at most
 144 mV from its final value once the supply is up.
 
 5.2 Rated load and large signals
 --------------------------------
 
 The rows hold for 50 kOhm to VDD/2 in parallel with 10 pF. The output stage is
-class A with a 197 uA sink at tt. The output falls at 6.7 to 6.9 V/us and
-rises at 10.0 to 11.7 V/us into 10 pF (make datasheet). In a large falling step
+class A with a 197 uA sink at tt. The output falls at 6.8 to 7.0 V/us and
+rises at 9.8 to 11.7 V/us into 10 pF (make datasheet). In a large falling step
 the output drops fast through its first volt and recovers by about 0.15 V
 near 0.1 us at tt (the step curve), while the driver turns back on, and then
 slews. A load resistance under 50 kOhm raises VOL, since the sink must carry
 the load current at VOL. A larger capacitive load lowers the phase margin,
-which is 62.1 degrees at worst with 10 pF. A load of more than 19.9 pF takes
-the margin under 55 degrees at ff_hot, and one of more than 33 pF under
+which is 62.6 degrees at worst with 10 pF. A load of more than 19.3 pF takes
+the margin under 55 degrees at ff_hot, and one of more than 32 pF under
 45 degrees (section 3.3).
 
 5.3 Bias current
@@ -745,7 +753,7 @@ and supply current scale with it. The amplifier was run with IBIAS 20 % off
 (1.6 uA and 2.4 uA) at ss_hot, 3.0 V, and ff_hot, 5.5 V, on the extraction,
 and every row held (SIBRAIL corners and mismatch record, section 2.2). The
 lowest figure was the phase margin at ff_hot with 1.6 uA. Over 10 mismatch
-samples it is 58.8 degrees on the present extraction, which is a row of the
+samples it is 59.7 degrees on the present extraction, which is a row of the
 sign-off (``signoff sim signoff/sibrail.toml ac``). The source must be a current
 source into IBIAS, since the pin is a diode-connected NMOS to VSS.
 
@@ -912,7 +920,8 @@ The table lists every run behind the figures of this datasheet.
    * - ``signoff run signoff/sibrail.toml`` (CI)
      - every row at its corners; offsets with 30 samples at each of the five
        corners; the bandwidth ratio with 30 samples at ss_hot, 3.0 V; the
-       model agreement at tt; five planted circuit faults
+       model agreement at tt; the fold bench at 3.0 V and 5.5 V; five
+       planted circuit faults
      - extracted
    * - ``signoff run signoff/sibrail_layout.toml`` (CI)
      - DRC (KLayout and Magic) and LVS of each block and of the amplifier,
@@ -939,8 +948,8 @@ The table lists every run behind the figures of this datasheet.
      - model and extracted
    * - ``make crossings``, 300-sample offset at ss_cold
      - corner crossings, skewed processes, passives against transistors,
-       IBIAS 20 % off, EN pulses, start-up (SIBRAIL corners and mismatch
-       record)
+       IBIAS 20 % off, EN pulses, start-up, the fold bench (SIBRAIL corners
+       and mismatch record)
      - extracted (the offset run on an earlier drawing)
    * - ``make headroom-table``
      - fold margins at the five corners with IBIAS at 1.6, 2 and 2.4 uA
@@ -962,7 +971,7 @@ extraction is of capacitance only, so wire resistance is not simulated.
 
 Every row of the specification is met, the two stretch rows included. Two
 targets of the design stand on the pending list. The bandwidth ratio at
-5.5 V is over 1.2 at four corners (1.283 at ss_cold on the extraction),
+5.5 V is over 1.2 at four corners (1.299 at ss_cold on the extraction),
 because the PMOS tails see the supply on their drains and the mid-range
 tails move by up to 30 % from It at the fast corners. Cascoded tails bring
 the ratio under 1.19 at every corner on the schematic, but lose their

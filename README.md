@@ -10,7 +10,7 @@ its extraction at every corner. The output wakes and powers down without
 disturbing the load: OUT stays within 80 mV of its final value through
 wake-up at every corner. A Verilog-A model, fitted from the blocks at each
 corner, agrees with the extracted amplifier's bandwidth across common mode
-within 8.8 % at tt. The datasheet is `doc/datasheet.rst`.
+within 9.9 % at tt. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -42,15 +42,18 @@ Each main pair has a quarter-scale sense pair of the same type, whose tail is
 biased from its own diode at the main tail's current density. The sense current,
 mirrored 1:3, is taken from the reference of the other pair's 1:4 tail mirror.
 Both tails carry It (8 uA) in the middle of the range, and the surviving tail
-carries 4 It near either rail, which doubles its gm in strong inversion. The
-concept follows "Operational Amplifiers part 3: rail to rail input" (figure 2).
+carries about 4 It near either rail at 3.0 V, which doubles its gm in strong
+inversion. At 5.5 V the drain error of the 1:4 tail mirror lifts it to 4.5 to
+5.2 It. Each fold branch carries 48 uA, more than the largest boosted tail
+at every corner and both supply ends (own row `fold_current`). The concept
+follows "Operational Amplifiers part 3: rail to rail input" (figure 2).
 
 ## 2 Results
 
 The table gives every row of the specification at the typical corner (3.3 V
 and 27 C, with the supply named where the row is taken at 3.0 V and 5.5 V) and
 at the worst of the five corners. The extracted columns come from `signoff sim
-signoff/sibrail.toml ac offset wakeup supply buffer startup model`, the
+signoff/sibrail.toml ac offset wakeup supply buffer startup fold model`, the
 simulations that `signoff run signoff/sibrail.toml` makes, on the capacitance
 extraction of the drawn amplifier (`make layout`, then Magic); `make` prints
 its tt figures. The schematic columns come from the same command with
@@ -63,34 +66,35 @@ bench's figure.
 
 | row | limit | tt, schematic | tt, model | tt, extracted | worst, schematic | worst, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| ugb_min | at least 3 MHz | 6.31 MHz at 3.0 V, 5.99 MHz at 5.5 V | 5.92 MHz at 3.3 V | 6.14 MHz at 3.0 V, 5.80 MHz at 5.5 V | 4.46 MHz, ss_hot 3.0 V | 4.35 MHz, ss_hot 3.0 V |
-| ugb_ratio | at most 1.4 | 1.071 at 3.0 V | 1.059 at 3.3 V | 1.074 at 3.0 V | 1.188, ss_hot 3.0 V | 1.187, ss_hot 3.0 V |
-| phase_margin | at least 55 deg | 73.0 deg at 3.0 V, 70.9 deg at 5.5 V | 74.6 deg at 3.3 V | 72.3 deg at 3.0 V, 70.1 deg at 5.5 V | 62.7 deg, ff_hot 5.5 V | 62.1 deg, ff_hot 5.5 V |
-| offset_low, sigma of 30 | at most 3 mV | 2.13 mV | no mismatch (systematic -0.23 mV) | 1.74 mV | 2.20 mV, ss_cold | 1.81 mV, ss_cold |
-| offset_mid, sigma of 30 | at most 3 mV | 2.16 mV | no mismatch (systematic -0.17 mV) | 1.56 mV | 2.22 mV, ss_hot | 1.58 mV, ss_cold |
-| offset_high, sigma of 30 | at most 3 mV | 2.32 mV | no mismatch (systematic -0.11 mV) | 1.78 mV | 2.50 mV, ss_hot | 1.87 mV, ss_hot |
-| wakeup | at most 10 us | 2.77 us | 3.49 us | 2.98 us | 3.70 us, ff_hot | 3.94 us, ff_hot |
-| idd | at most 400 uA | 346 uA | 346 uA | 346 uA | (tt only) | (tt only) |
-| ipd, 5.5 V and 125 C | at most 1 uA | 0.017 uA | 0.0002 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.025 uA | 0.049 uA, ff | 0.042 uA, ff |
-| buffer_tt, buffer | at most 5 mV | 0.40 mV | 0.39 mV | 0.40 mV | 1.15 mV, ff_hot | 1.13 mV, ff_hot |
-| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.227, ss_hot 3.0 V | 1.254, ss_hot 3.0 V |
-| phase_margin_ibias_low (own), IBIAS 1.6 uA, 10 samples | at least 55 deg | (ff_hot only) | not run | (ff_hot only) | 59.8 deg, ff_hot 5.5 V | 58.8 deg, ff_hot 5.5 V |
-| ugb_min_ibias_low (own), IBIAS 1.6 uA | at least 3 MHz | (ss_hot only) | not run | (ss_hot only) | 3.90 MHz, ss_hot 3.0 V | 3.79 MHz, ss_hot 3.0 V |
-| wakeup_disturbance (own) | at most 100 mV | 44.4 mV | not run | 49.0 mV | 56.0 mV, ff_hot | 77.4 mV, ff_hot |
-| startup (own) | at most 10 us | 2.74 us | not run | 2.92 us | 3.68 us, ff_hot | 3.84 us, ff_hot |
-| startup_disturbance (own) | at most 250 mV | 71.5 mV | not run | 66.0 mV | 143 mV, ff_hot | 144 mV, ff_hot |
-| model_ugb | at most 10 % | not a schematic row | 8.82 % at 3.3 V, model against extraction | 8.82 % at 3.3 V | (tt only) | (tt only) |
-| aol_stretch (stretch) | at least 90 dB | 100.9 dB at 3.0 V | 105.5 dB at 3.3 V | 101.2 dB at 3.0 V | 97.9 dB, ff_hot 3.0 V | 98.1 dB, ff_hot 3.0 V |
-| ugb_ratio_stretch (stretch) | at most 1.2 | 1.071 | 1.059 at 3.3 V | 1.074 | 1.188, ss_hot 3.0 V | 1.187, ss_hot 3.0 V |
+| ugb_min | at least 3 MHz | 6.35 MHz at 3.0 V, 6.00 MHz at 5.5 V | 5.94 MHz at 3.3 V | 6.16 MHz at 3.0 V, 5.81 MHz at 5.5 V | 4.52 MHz, ss_hot 5.5 V | 4.40 MHz, ss_hot 5.5 V |
+| ugb_ratio | at most 1.4 | 1.075 at 3.0 V | 1.049 at 3.3 V | 1.082 at 3.0 V | 1.169, ss_hot 3.0 V | 1.186, ss_cold 3.0 V |
+| phase_margin | at least 55 deg | 73.0 deg at 3.0 V, 71.1 deg at 5.5 V | 75.2 deg at 3.3 V | 72.5 deg at 3.0 V, 70.6 deg at 5.5 V | 63.0 deg, ff_hot 5.5 V | 62.6 deg, ff_hot 5.5 V |
+| offset_low, sigma of 30 | at most 3 mV | 2.26 mV | no mismatch (systematic -0.26 mV) | 2.02 mV | 2.34 mV, ss_cold | 2.08 mV, ss_cold |
+| offset_mid, sigma of 30 | at most 3 mV | 2.32 mV | no mismatch (systematic -0.21 mV) | 1.76 mV | 2.38 mV, ss_hot | 1.82 mV, ss_hot |
+| offset_high, sigma of 30 | at most 3 mV | 2.47 mV | no mismatch (systematic -0.14 mV) | 1.80 mV | 2.66 mV, ss_hot | 1.95 mV, ss_hot |
+| wakeup | at most 10 us | 2.90 us | 3.65 us | 3.12 us | 3.81 us, ff_hot | 4.06 us, ff_hot |
+| idd | at most 400 uA | 362 uA | 362 uA | 362 uA | (tt only) | (tt only) |
+| ipd, 5.5 V and 125 C | at most 1 uA | 0.020 uA | 0.0002 uA at 3.3 V, 27 C (the blocks' leakage at their operating point) | 0.042 uA | 0.043 uA, ff | 0.043 uA, ff |
+| buffer_tt, buffer | at most 5 mV | 0.43 mV | 0.42 mV | 0.43 mV | 1.24 mV, ff_hot | 1.22 mV, ff_hot |
+| ugb_ratio_mismatch (own), 30 samples | at most 1.4 | (ss_hot only) | (ss_hot only) | (ss_hot only) | 1.209, ss_hot 3.0 V | 1.214, ss_hot 3.0 V |
+| phase_margin_ibias_low (own), IBIAS 1.6 uA, 10 samples | at least 55 deg | (ff_hot only) | not run | (ff_hot only) | 60.1 deg, ff_hot 5.5 V | 59.7 deg, ff_hot 5.5 V |
+| ugb_min_ibias_low (own), IBIAS 1.6 uA | at least 3 MHz | (ss_hot only) | not run | (ss_hot only) | 3.96 MHz, ss_hot 3.0 V | 3.86 MHz, ss_hot 3.0 V |
+| wakeup_disturbance (own) | at most 100 mV | 42.2 mV | not run | 48.2 mV | 55.9 mV, ff_hot | 77.6 mV, ff_hot |
+| startup (own) | at most 10 us | 2.88 us | not run | 3.05 us | 3.80 us, ff_hot | 3.96 us, ff_hot |
+| startup_disturbance (own) | at most 250 mV | 71.5 mV | not run | 67.2 mV | 142 mV, ff_hot | 144 mV, ff_hot |
+| fold_current (own) | at least 1 | 1.44 at 3.0 V, 1.21 at 5.5 V | not run | 1.44 at 3.0 V, 1.21 at 5.5 V | 1.186, ff_hot 5.5 V | 1.186, ff_hot 5.5 V |
+| model_ugb | at most 10 % | not a schematic row | 9.87 % at 3.3 V, model against extraction | 9.87 % at 3.3 V | (tt only) | (tt only) |
+| aol_stretch (stretch) | at least 90 dB | 99.9 dB at 3.0 V | 103.9 dB at 3.3 V | 100.2 dB at 3.0 V | 97.0 dB, ff_hot 3.0 V | 97.2 dB, ff_hot 3.0 V |
+| ugb_ratio_stretch (stretch) | at most 1.2 | 1.075 | 1.049 at 3.3 V | 1.082 | 1.169, ss_hot 3.0 V | 1.186, ss_cold 3.0 V |
 
 Every row is met on both netlists, the two stretch rows included. The
 offsets are from the offset bench rerun with its DC check (SIBRAIL design
-failures, 3.12). The model's bandwidth error is 8.82 % at tt against 10 %.
+failures, 3.12). The model's bandwidth error is 9.87 % at tt against 10 %.
 Most of it comes from the model's mid-range tails, which are set to the
 rail current over four rather than fitted (SIBRAIL design failures, 6.7).
 
 The drawn amplifier is 374.6 um by 213.2 um (79,863 um2, `make layout`): the
-input stage 142.9 by 134.0 um, the fold 143.6 by 106.3 um, the bias block
+input stage 142.9 by 134.0 um, the fold 143.6 by 121.6 um, the bias block
 214.7 by 42.9 um and the output stage 52.1 by 84.8 um, placed as the
 architecture's floorplan says, with a channel of met3 rails between the bias
 block and the upper row. `signoff run signoff/sibrail_layout.toml` checks
@@ -107,7 +111,7 @@ must fail its row, as the table shows.
 | short_release_sink | the ENI delay's pull-down drawn with L=4 instead of 16, so the output stage is never released | wakeup (OUT does not follow the probe step) |
 | one_edge_release | the earlier output stage, whose release let go of OUT1 and turned on the sink in one instant | wakeup_disturbance |
 | startup_cap_to_vdd | the ENI delay capacitor drawn to VDD, which releases the output stage during the supply ramp | startup_disturbance |
-| boost_mirror_one_to_two | the PMOS boost mirror drawn 1:2 | model_ugb (17.9 % against 8.8 %, model bench on a patched copy at tt) |
+| boost_mirror_one_to_two | the PMOS boost mirror drawn 1:2 | model_ugb (18.0 % against 9.9 %, model bench on a patched copy at tt) |
 
 The wire capacitance that the extraction puts on the nets that set the rows,
 beside the estimates that the schematic carried before the layout (Magic,
@@ -116,18 +120,18 @@ capacitors on each net):
 
 | net | estimate | extracted |
 |---|---|---|
-| OUT1 | 15 fF | 67 fF (56 fF without its coupling to D and RZA, which the switches join to OUT and OUT1) |
-| Y1 | (in the fold's devices) | 94 fF |
-| TOP1, TOP2 | 25 fF each | 233 fF, 232 fF |
-| BOT1, BOT2 | 25 fF each | 117 fF, 119 fF |
+| OUT1 | 15 fF | 73 fF (62 fF without its coupling to D and RZA, which the switches join to OUT and OUT1) |
+| Y1 | (in the fold's devices) | 105 fF |
+| TOP1, TOP2 | 25 fF each | 263 fF, 262 fF |
+| BOT1, BOT2 | 25 fF each | 126 fF, 128 fF |
 | INP, INN | (none) | 66 fF, 73 fF |
 
 TOP1 and TOP2 run through the fold's top-source array, which the estimate did
 not count. The fold's top cascodes are mirrored in pairs, so that OUT1's
-drain strips face each other rather than TOP2's source strips, which took
-OUT1's wire from 78 to 56 fF. The extraction lowers the worst bandwidth from 4.46 to 4.35 MHz and the
-worst phase margin from 62.7 to 62.1 degrees (ac bench, schematic and
-extraction, ss_hot and ff_hot).
+drain strips face each other rather than TOP2's source strips. The
+extraction lowers the worst bandwidth from 4.52 to 4.40 MHz and the worst
+phase margin from 63.0 to 62.6 degrees (ac bench, schematic and extraction,
+ss_hot and ff_hot).
 
 ![The drawn amplifier: blocks, wells, diffusion, poly and metals](doc/layout.png)
 
@@ -149,29 +153,32 @@ at the narrowest overlap (ss, -40 C, 3.0 V):
 The architecture's budgets were design targets from hand calculation. The table
 sets each beside its simulated value at tt, 3.3 V, 27 C, from `make block
 DECK=budget CORNER=tt` (operating point, schematic) unless another run is named.
+The fold's currents are 1.2 times the architecture's, so that each fold branch
+carries more than the largest boosted tail at 5.5 V.
 
 | item | budget | simulated |
 |---|---|---|
 | It, each tail in the middle of the range | 8 uA | 8.15 uA PMOS, 7.77 uA NMOS |
 | boosted tail at 0.3 V and VDD - 0.3 V | 32 uA | 33.2 uA PMOS, 31.9 uA NMOS |
-| IF, each top source | 40 uA | 39.5 uA |
-| bottom mirror at 0.3 V | 56 uA | 56.0 uA |
+| largest boosted tail, steered into one side, every corner at 3.0 V and 5.5 V | under IF | 41.3 uA, PMOS at ff_hot, 5.5 V (fold bench, extracted) |
+| IF, each top source | 48 uA | 47.3 uA |
+| bottom mirror at 0.3 V | 64 uA | 63.9 uA |
 | gm/ID of the input devices at It | near 10 per volt | 10.2 PMOS, 10.4 NMOS |
 | PMOS pair W/L over NMOS pair W/L | near 2.9 | 2.45 (gm 41.5 uS against 40.4 uS per pair) |
 | output sink | 200 uA (architecture, 4.8) | 197 uA |
 | gm_out | 1.2 mS | 1.41 mS |
-| C1 at OUT1 | 0.32 pF (architecture, 4.4) | 0.303 pF (device capacitances and the 56 fF of extracted OUT1 wire) |
+| C1 at OUT1 | 0.32 pF (architecture, 4.4) | 0.309 pF (device capacitances and the 62 fF of extracted OUT1 wire) |
 | Cc | 2 pF | 2.0 pF, two MIM units of 22.2 um by 22.2 um |
 | Rz | 1.4 times 6 kOhm (architecture, 4.4) | res_high_po 1.41 um by 31 um and the branch switch, 8.6 kOhm as the model bench fits it at tt |
 | bias block current | 30 uA | 27.0 uA |
 | input stage current | 52 uA | 43.3 uA |
-| fold current | 80 uA | 78.9 uA |
-| total supply current | about 350 uA (architecture, 4.8) | 346 uA |
-| bandwidth, middle of the range | 6.4 MHz | 6.14 MHz at 3.0 V, 5.80 MHz at 5.5 V, lowest over common mode (ac bench, extracted) |
-| phase margin, typical | 62 deg | 70.1 deg, lowest over common mode and supply (ac bench, extracted) |
-| offset sigma at 0.3 V | 2.1 mV | 1.74 mV (offset bench, 30 samples, extracted) |
-| wake-up | 5 us | 2.98 us, with OUT within 49 mV of its final value (wakeup bench, extracted) |
-| power-down current, 5.5 V and 125 C | 0.3 uA | 0.025 uA (supply bench, extracted) |
+| fold current | 96 uA | 94.6 uA |
+| total supply current | about 366 uA | 362 uA |
+| bandwidth, middle of the range | 6.4 MHz | 6.16 MHz at 3.0 V, 5.81 MHz at 5.5 V, lowest over common mode (ac bench, extracted) |
+| phase margin, typical | 62 deg | 70.6 deg, lowest over common mode and supply (ac bench, extracted) |
+| offset sigma at 0.3 V | 2.1 mV | 2.02 mV (offset bench, 30 samples, extracted) |
+| wake-up | 5 us | 3.12 us, with OUT within 48 mV of its final value (wakeup bench, extracted) |
+| power-down current, 5.5 V and 125 C | 0.3 uA | 0.042 uA (supply bench, extracted) |
 
 ## 4 Set-up and use
 
