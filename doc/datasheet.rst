@@ -13,7 +13,8 @@ constant. It is built from the PDK's 5 V g5v0d10v5 devices, runs from 3.0 V to
 5.5 V and from -40 C to 125 C, and draws 362 uA at 3.3 V. An EN input turns
 every branch off and releases the output stage only once the first stage is
 biased, so that the output wakes in at most 4.1 us at every corner with OUT
-within 80 mV of its final value throughout.
+within 80 mV of its final value throughout, from an IBIAS source with no
+capacitance on the pin.
 
 A complementary input stage drives a folded-cascode summing stage, which
 drives a Miller-compensated class-A output stage. Each main input pair has a
@@ -93,11 +94,14 @@ The seven pins are labelled on metal 3 at the macro's edge.
 --------------
 
 Unless a line says otherwise, the figures hold for the rated load (50 kOhm to
-VDD/2 in parallel with 10 pF), IBIAS = 2 uA from its own source, and EN at
-VDD through 1 kOhm. Typical is the tt process at 3.3 V and 27 C. The worst
-figure is the worst over the five sign-off corners below, each at its own
-supply unless a supply is named. Resistors and capacitors move with the
-transistors.
+VDD/2 in parallel with 10 pF), IBIAS = 2 uA from its own source with no
+capacitance on the pin, and EN at VDD through 1 kOhm. Typical is the tt
+process at 3.3 V and 27 C. The worst figure is the worst over the five
+sign-off corners below, each at its own supply unless a supply is named.
+Resistors and capacitors move with the transistors. Bandwidth, phase
+margin, gain margin and the bandwidth ratio are those of the differential
+open-loop gain, with the AC split between INP and INN and OUT referred to
+V(INP) - V(INN).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -383,22 +387,22 @@ unity gain through 1 kOhm. Rejection is read at 1 Hz for DC.
      - 88.3 nV/rtHz
      - ss_hot
      - schematic
-   * - EN threshold, rising, 3.0 V
+   * - EN threshold of the supply current, rising, 3.0 V
      - 1.38 V
      - 1.44 V
      - ss_hot
      - extracted
-   * - EN threshold, falling, 3.0 V
+   * - EN threshold of the supply current, falling, 3.0 V
      - 1.37 V
      - 1.32 V
      - ff_cold
      - extracted
-   * - EN threshold, rising, 5.5 V
+   * - EN threshold of the supply current, rising, 5.5 V
      - 1.35 V
      - 1.47 V
      - ss_hot
      - extracted
-   * - EN threshold, falling, 5.5 V
+   * - EN threshold of the supply current, falling, 5.5 V
      - 1.35 V
      - 1.25 V
      - ff_cold
@@ -513,8 +517,12 @@ on either side, with the margin linear in the logarithm of the load.
      - 28.7 pF
      - 19.3 pF
 
-A load of up to 19.3 pF therefore keeps the 55 degrees of the specification
-at both corners, and one of up to 32 pF keeps 45 degrees.
+A load of up to 19.3 pF therefore keeps 55 degrees of margin on the
+differential open-loop gain at both corners, and one of up to 32 pF keeps
+45 degrees. A unity-gain follower closes its loop through INN alone, which
+adds the common-mode path through the bottom mirror, so the follower's own
+loop has less margin than these figures and reaches 55 degrees at a smaller
+load. The overshoot columns are those of the follower itself.
 
 In a unity-gain buffer, OUT sits at the input common mode, and the load
 draws its current from the output stage. The table gives the open-loop phase
@@ -724,12 +732,16 @@ already sits at its operating voltage. A delay in the bias block (ENI)
 holds the release until VBP and VBN have settled, then the compensation
 branch closes and the output switch joins the drain node to OUT. OUT leaves
 its final value by at most 78 mV during the wake-up and is within 0.1 % of
-it 3.02 to 4.06 us after EN (extraction, every corner, wake-up bench). With
+it 3.02 to 4.06 us after EN (extraction, every corner, wake-up bench).
+IBIAS is held at VSS while EN is low, so any capacitance on the pin must be
+recharged by the bias current at wake-up, and it lengthens the wake-up. With
 EN low for 100 ns or for 2 us, OUT was back within 0.1 % after 2.75 to
 4.02 us and left its final value by at most 81 mV (extraction, ss_cold and
 ff_hot, SIBRAIL corners and mismatch record, section 2.6). The same release
-works at power-up with EN tied to VDD: 3.96 us at worst, with OUT at most
-144 mV from its final value once the supply is up.
+works at power-up with EN tied to VDD. In the start-up bench VDD, the load's
+VDD/2, the input and IBIAS ramp together from 0 V over 1 us, and OUT is
+within 0.1 % of its final value 3.96 us at worst after VDD passes half its
+final value, and at most 144 mV from it once the supply is up.
 
 5.2 Rated load and large signals
 --------------------------------
@@ -742,8 +754,10 @@ near 0.1 us at tt (the step curve), while the driver turns back on, and then
 slews. A load resistance under 50 kOhm raises VOL, since the sink must carry
 the load current at VOL. A larger capacitive load lowers the phase margin,
 which is 62.6 degrees at worst with 10 pF. A load of more than 19.3 pF takes
-the margin under 55 degrees at ff_hot, and one of more than 32 pF under
-45 degrees (section 3.3).
+the differential open-loop gain's margin under 55 degrees at ff_hot, and
+one of more than 32 pF under 45 degrees (section 3.3). A follower's own
+loop, through INN, has less margin, so in a follower these loads are
+smaller.
 
 5.3 Bias current
 ----------------
@@ -761,16 +775,21 @@ source into IBIAS, since the pin is a diode-connected NMOS to VSS.
 ----------------
 
 SIBRAIL contains no logic. EN is a CMOS-level input to an inverter and to
-the NOR gate that releases the bias switches, in the bias block. The
-supply current turns on and off at 1.35 V at 3.0 V and 1.33 V at 5.5 V at
-tt, and at 1.23 V to 1.45 V over the corners and both supplies (section
-3.3), so EN can be driven from lower-voltage logic. The measured gap between
-the rising and falling thresholds, under 25 mV, comes from the ramp's
-movement during the wake-up delay, so the input has no hysteresis to speak
-of. Because
-there is no logic, no logic testbench, reset test or OpenROAD flow applies to
-the macro. EN should be driven to a rail, because a floating EN may leave the
-bias half on.
+the NOR gates that release the bias switches and the output stage, in the
+bias block, all referred to VDD. EN must be driven to VDD, with the CMOS
+levels of the pin table referred to VDD and VSS. EN driven from 1.8 V or
+2.5 V logic at 5.5 V fails: the bias turns on, but ENI stays low, so the
+output stage is never released and OUT stays where the load holds it,
+while the enable gates draw extra supply current.
+
+The thresholds of section 3.3 are those of the supply current, not of the
+output's release. The supply current turns on and off at 1.38 V at 3.0 V
+and 1.35 V at 5.5 V at tt, and at 1.25 V to 1.47 V over the corners and
+both supplies. The measured gap between the rising and falling thresholds,
+under 25 mV, comes from the ramp's movement during the wake-up delay, so
+the input has no hysteresis to speak of. Because there is no logic, no
+logic testbench, reset test or OpenROAD flow applies to the macro. A
+floating EN may leave the bias half on.
 
 5.5 Behavioural model
 ---------------------

@@ -790,7 +790,8 @@ ROWS = [
     Row("Input noise density at 10 kHz", "nV/rtHz", "noise", "noise", "en_schematic_10khz_nv", "max"),
     Row("Output noise PSD lost to negative generators", "ppm", "noise", "noise", "negative_psd_ppm", "max"),
     Row("Poly resistor noise over 4kTR", "", "noise", "noise", "poly_noise_ratio", "one"),
-    *[Row(f"EN threshold, {edge}, VDD = {vdd} V", "V", "enable", "enable", figure, sense, vdd)
+    *[Row(f"EN threshold of the supply current, {edge}, VDD = {vdd} V", "V", "enable", "enable",
+          figure, sense, vdd)
       for vdd in (3.0, 5.5)
       for edge, figure, sense in (("rising", "en_on_v", "max"), ("falling", "en_off_v", "min"))],
     Row("Wake-up time to 0.1 %", "us", "extracted", "wakeup", "t_wake_us", "max"),

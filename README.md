@@ -8,7 +8,8 @@ a specified wake-up. The amplifier is drawn in SKY130 by klayout.db scripts, is
 DRC clean in KLayout and Magic and LVS clean, and every locked row is met on
 its extraction at every corner. The output wakes and powers down without
 disturbing the load: OUT stays within 80 mV of its final value through
-wake-up at every corner. A Verilog-A model, fitted from the blocks at each
+wake-up at every corner, with IBIAS from a source that puts no capacitance
+on the pin. A Verilog-A model, fitted from the blocks at each
 corner, agrees with the extracted amplifier's bandwidth across common mode
 within 9.9 % at tt. The datasheet is `doc/datasheet.rst`.
 
