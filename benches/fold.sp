@@ -41,14 +41,15 @@ cload  out   mid   10p
 
 .nodeset v(out)={vdd/2} v(err)=0
 
-* The top sources' current is read with the servo holding OUT at VDD/2,
-* 0.3 V from each rail, where every fold device is in saturation. Each
-* boosted tail is then read open loop, its pair's lower input (the higher,
-* for the NMOS pair) at the rail and the other 0.4 V or 0.6 V from it, both
-* ways round, which steers the whole tail into one side as in a follower
-* slewing. The figure is the least top-source current over the largest
-* tail of its pair. A servo that misses OUT by over 5 mV leaves no top
-* current to trust, and the ratio is then printed as 0.
+* The top sources' current is read with the servo holding OUT at VDD/2 and
+* the common mode 0.3 V from each rail, where every fold device is in
+* saturation. Each boosted tail is then read open loop, its pair's lower
+* input (the higher, for the NMOS pair) at the rail and the other 0.4 V or
+* 0.6 V from it, both ways round, as in a follower slewing. At 0.6 V one
+* side takes 95 % of the tail or more (steered_share_min). The figure is the
+* least top-source current over the largest tail of its pair. A servo that
+* misses OUT by over 5 mV leaves no top current to trust, and the ratio is
+* then printed as 0.
 .control
 set num_threads=1
 let supply = @vdd[dc]
