@@ -703,10 +703,9 @@ Each curve is drawn by a committed script from the run named below it.
 
 .. figure:: crossover.png
 
-   Crossover-distortion record of the model (``make crossover``), from an
-   earlier circuit, before the resizing of the SIBRAIL design failures, 2.8
-   to 2.10, the switched output stage of 2.11 and the fold of 2.14; not
-   rerun.
+   Crossover-distortion record of the model (``make crossover``): each fit
+   on a 1 kHz and a 20 kHz sine, and the tt fit against the extracted
+   transistors on the buffer bench's triangle.
 
 .. figure:: layout.png
 
@@ -835,89 +834,89 @@ the lag. Every run of the record gave its figures.
      - THD
    * - tt, 3.0 V
      - 1 kHz
-     - 0.322 mV
-     - +0.145 mV
-     - +0.142 mV
-     - -96.1 dB
+     - 0.315 mV
+     - +0.146 mV
+     - +0.143 mV
+     - -100.1 dB
    * - tt, 3.0 V
      - 20 kHz
-     - 3.432 mV
+     - 3.582 mV
      - +0.149 mV
-     - +0.140 mV
-     - -81.2 dB
-   * - tt, 5.5 V
-     - 1 kHz
-     - 0.794 mV
-     - +0.467 mV
-     - +0.446 mV
-     - -89.9 dB
-   * - tt, 5.5 V
-     - 20 kHz
-     - 7.197 mV
-     - +0.481 mV
-     - +0.434 mV
-     - -81.9 dB
-   * - ss_hot, 3.0 V
-     - 1 kHz
-     - 0.442 mV
-     - +0.221 mV
-     - +0.216 mV
-     - -91.4 dB
-   * - ss_hot, 3.0 V
-     - 20 kHz
-     - 4.697 mV
-     - +0.228 mV
-     - +0.214 mV
-     - -77.6 dB
-   * - ss_hot, 5.5 V
-     - 1 kHz
-     - 1.251 mV
-     - +0.808 mV
-     - +0.772 mV
-     - -90.1 dB
-   * - ss_hot, 5.5 V
-     - 20 kHz
-     - 10.017 mV
-     - +0.832 mV
-     - +0.754 mV
-     - -80.8 dB
-   * - ff_cold, 3.0 V
-     - 1 kHz
-     - 0.288 mV
-     - +0.139 mV
-     - +0.135 mV
-     - -96.7 dB
-   * - ff_cold, 3.0 V
-     - 20 kHz
-     - 2.590 mV
      - +0.141 mV
-     - +0.133 mV
-     - -79.3 dB
+     - -83.8 dB
+   * - tt, 5.5 V
+     - 1 kHz
+     - 0.936 mV
+     - +0.610 mV
+     - +0.588 mV
+     - -88.7 dB
+   * - tt, 5.5 V
+     - 20 kHz
+     - 7.345 mV
+     - +0.618 mV
+     - +0.577 mV
+     - -81.0 dB
+   * - ss_hot, 3.0 V
+     - 1 kHz
+     - 0.433 mV
+     - +0.203 mV
+     - +0.199 mV
+     - -100.6 dB
+   * - ss_hot, 3.0 V
+     - 20 kHz
+     - 4.862 mV
+     - +0.210 mV
+     - +0.197 mV
+     - -83.0 dB
+   * - ss_hot, 5.5 V
+     - 1 kHz
+     - 1.441 mV
+     - +1.008 mV
+     - +0.970 mV
+     - -90.6 dB
+   * - ss_hot, 5.5 V
+     - 20 kHz
+     - 10.222 mV
+     - +1.016 mV
+     - +0.948 mV
+     - -75.9 dB
+   * - ff_cold, 3.0 V
+     - 1 kHz
+     - 0.286 mV
+     - +0.143 mV
+     - +0.140 mV
+     - -98.8 dB
+   * - ff_cold, 3.0 V
+     - 20 kHz
+     - 2.711 mV
+     - +0.146 mV
+     - +0.139 mV
+     - -79.8 dB
    * - ff_cold, 5.5 V
      - 1 kHz
-     - 0.777 mV
-     - +0.502 mV
-     - +0.479 mV
-     - -89.4 dB
+     - 0.959 mV
+     - +0.675 mV
+     - +0.653 mV
+     - -87.3 dB
    * - ff_cold, 5.5 V
      - 20 kHz
-     - 5.478 mV
-     - +0.510 mV
-     - +0.472 mV
-     - -81.8 dB
+     - 5.646 mV
+     - +0.679 mV
+     - +0.646 mV
+     - -81.1 dB
 
 The model shows no crossover step beyond its systematic offset: the error at
 the two transition levels differs by under 0.08 mV and sits at minus the
 fitted mid-range offset. The larger errors at 20 kHz are the loop's lag, not
-distortion. The THD is -77 to -97 dB.
+distortion. The THD is -76 to -101 dB.
 
 One case is held against the transistors. The model fitted at tt, 3.3 V, runs
 the buffer bench's triangle (0.5 V to VDD - 0.5 V and back over 800 us), and
 the transistors' buffer bench runs the same triangle on the extraction. The
-largest error is 0.42 mV for the model and 0.43 mV for the transistors, and
-the two error curves differ by at most 0.10 mV (the right half of the record's
-figure). The difference sits at the two transitions, near 0.95 V and 2.15 V,
-where the transistors' rising and falling branches close in by 0.07 to 0.1 mV
+largest error is 0.43 mV for the model and for the transistors, and the two
+error curves differ by at most 0.11 mV (the right half of the record's
+figure). The difference sits at the two transitions, near 0.9 V and 2.15 V,
+where the transistors' rising and falling branches close in by up to 0.1 mV
 for a moment while the surviving tail takes over, and the model's do not. The
 static error at both levels agrees within 0.01 mV.
 
