@@ -815,6 +815,15 @@ error, and the measurement refuses one that is off by more than 0.1 mV.
 The servo gain of 3 solves that sample by Newton at -2.80 mV, and the 150
 samples give offset_mid 1.58 mV at worst.
 
+3.13 A record target stopped by a row of tt alone
+-------------------------------------------------
+
+``make bandwidth-curve`` runs the model bench at the five corners, and the
+agreement row holds at tt alone, so ``signoff sim`` reported the other
+corners as misses and exited 1, and make stopped before the curve was drawn.
+The target now goes on to the plot script, which still fails on a run that
+left no figures.
+
 4. Stretch rows
 ===============
 
@@ -881,6 +890,18 @@ In the klayout module 0.30.12, ``db.DBox(box)`` given another ``DBox`` rounded
 its coordinates to whole micrometres, which moved wires off their vias by up
 to 0.5 um. The scripts copy a box by its four coordinates instead
 (``devices.span``).
+
+5.3 Fold tracks at fixed heights
+--------------------------------
+
+The fold's Y1, OUT1, BOT1 and BOT2 tracks and the bottom cascodes were
+placed at fixed heights above the bottom mirror. With the mirror widened
+from W=31.5 to W=37.8 (2.14), the Y1 gate plate ran down over the mirror's
+drain strips: BOT1, BOT2 and VSS were shorted in LVS, and Magic and KLayout
+found met1 spacing faults in the fold and the top cell. The tracks and the
+bottom cascodes now follow the mirror's width, and the same formulas give
+the earlier heights at the earlier width. DRC and LVS are clean on every
+block and the top (``signoff run signoff/sibrail_layout.toml``).
 
 
 6. Model
