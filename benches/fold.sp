@@ -46,10 +46,10 @@ cload  out   mid   10p
 * saturation. Each boosted tail is then read open loop, its pair's lower
 * input (the higher, for the NMOS pair) at the rail and the other 0.4 V or
 * 0.6 V from it, both ways round, as in a follower slewing. At 0.6 V one
-* side takes 95 % of the tail or more (steered_share_min). The figure is the
-* least top-source current over the largest tail of its pair. A servo that
-* misses OUT by over 5 mV leaves no top current to trust, and the ratio is
-* then printed as 0.
+* side takes 95 % of the tail or more (steered_share_min). Each pair's ratio
+* is the top-source current at its rail over its largest tail, and the
+* figure is the lower of the two. A servo that misses OUT by over 5 mV
+* leaves no top current to trust, and the ratio is then printed as 0.
 .control
 set num_threads=1
 let supply = @vdd[dc]
